@@ -6,8 +6,10 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 PYTHON   ?= python3
+PYKLAYOUT ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/murtrack.toml
+CORE_CONFIG := signoff/mt_core.toml
 BUILD    := build
 CELLS    := mt_gm mt_dac mt_peak mt_erramp mt_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,9 +17,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/rtl/mt_cal_cosim.vvp
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all netlists rtl test typ corners mc range ratio check pending clean
+.PHONY: all netlists rtl test typ corners mc range ratio check pending clean \
+        layout lvsview extract core picture
 
-all: netlists rtl
+all: netlists rtl extract
 
 # ---------------------------------------------------------------------------
 # Build
@@ -45,6 +48,50 @@ $(COSIM): rtl/mt_cal.sv benches/mt_cal_cosim.sv
 	iverilog -g2012 -s mt_cal_cosim -o $@ benches/mt_cal_cosim.sv rtl/mt_cal.sv
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := $(BUILD)/layout/mt_core.gds
+LVSVIEW  := $(BUILD)/lvs/mt_core.spice
+CORE_EXT := $(BUILD)/extracted/mt_core_reduced.spice
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mt_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mt_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $@
+
+# LVS view: the core's levels without the estimated wire loads Cw_*, which
+# section 2 keeps in simulation. Its levels get names of their own, so that a
+# run holding both this view and section 2 has one definition of each.
+lvsview: $(LVSVIEW)
+
+$(LVSVIEW): spice/mt_core.spice spice/mt_section.spice spice/mt_replica.spice $(BUILD)/xschem/mt_gm.spice
+	@mkdir -p $(dir $@)
+	cat $^ | sed -e '/^[Cc][Ww]_/d' -e 's/\<mt_section\>/mt_core_section/g' \
+	    -e 's/\<mt_replica\>/mt_core_replica/g' -e 's/\<mt_gm\>/mt_core_gm/g' > $@
+	! grep -qi '^cw_' $@
+
+# Extracted core for the system runs: Magic's netlist with each transistor's
+# fingers merged and the smallest couplings grounded (layout/reduce_core.py).
+extract: $(CORE_EXT)
+
+$(CORE_EXT): $(CORE_GDS) $(LVSVIEW) layout/reduce_core.py signoff/mt_core.toml
+	$(SIGNOFF) extract signoff/mt_core.toml mt_core
+	$(PYTHON) layout/reduce_core.py $(BUILD)/extracted/mt_core.spice $@
+
+core: layout lvsview
+	$(SIGNOFF) run $(CORE_CONFIG)
+	@cat $(BUILD)/signoff/mt_core/spec/table.md
+
+picture: doc/mt_core.png
+
+doc/mt_core.png: layout/plot.py $(CORE_GDS)
+	$(PYKLAYOUT) layout/plot.py $(CORE_GDS) $@
+
+# ---------------------------------------------------------------------------
 # Design runs
 # ---------------------------------------------------------------------------
 typ: all
@@ -53,8 +100,11 @@ typ: all
 corners: all
 	$(SIGNOFF) sim $(CONFIG) system startup cmfb --corner $(CORNERS) --samples 0
 
+# make mc MC_CORNER=ss_hot SAMPLES=30 for the longer record
+MC_CORNER ?= tt
+SAMPLES   ?= 10
 mc: all
-	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 10
+	$(SIGNOFF) sim $(CONFIG) system --corner $(MC_CORNER) --samples $(SAMPLES)
 
 range: all
 	$(PYTHON) benches/range.py
@@ -68,9 +118,13 @@ ratio: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run; the check fails if either does.
 check: all test
-	$(SIGNOFF) run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -35,7 +35,8 @@ def header(name):
              f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     lines += [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
-    lines += [f".include {ROOT}/spice/murtrack.spice", ".option method=gear reltol=1e-4"]
+    lines += [f".include {ROOT}/spice/{level}.spice" for level in ("murtrack", "mt_replica", "mt_core")]
+    lines.append(".option method=gear reltol=1e-4")
     return "\n".join(lines) + "\n"
 
 

@@ -9,9 +9,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corners  # noqa: E402
 import measure  # noqa: E402
-from system import REPLICA  # noqa: E402
 
 ROOT = corners.ROOT
+
+# Replica side alone, wired as in murtrack.spice.
+REPLICA = """
+XDAC VDD 0 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBN VCM VAMP mt_dac
+XREP VDD 0 VBN VCM OSC_EN KICK VBB RP_I RN_I RP_Q RN_Q VBNR mt_replica
+XPK  VDD 0 RP_I RN_I RP_Q RN_Q VAMP VBNR VPK VPKREF VCM mt_peak
+XEA  VDD 0 OSC_EN VBNR VPK VPKREF VCM VBB mt_erramp
+XCMP VDD 0 OSC_EN RP_I RN_I VBNR OSC_CLK mt_comp
+CVBN VBN 0 3.1p
+CWRPI RP_I 0 10f
+CWRNI RN_I 0 10f
+CWRPQ RP_Q 0 10f
+CWRNQ RN_Q 0 10f
+IREF VDD IREF {iref}
+"""
+
 SETTLE = 8e-6
 STOP = 14e-6
 

@@ -18,13 +18,15 @@ ROE  OES OSC_EN 1k
 VKK  KKS 0 pwl(0 0 2.031u 0 2.032u {vdd} 2.156u {vdd} 2.157u 0)
 RKK  KKS KICK 1k
 
-* code 20, then 52 at 14 us, 60 at 24 us, 20 at 34 us, 4 at 44 us
-VC0 CS0 0 0
-VC1 CS1 0 0
-VC2 CS2 0 {vdd}
-VC3 CS3 0 pwl(0 0 24u 0 24.001u {vdd} 34u {vdd} 34.001u 0)
-VC4 CS4 0 pwl(0 {vdd} 44u {vdd} 44.001u 0)
-VC5 CS5 0 pwl(0 0 14u 0 14.001u {vdd} 34u {vdd} 34.001u 0)
+* code 20, then 52 at 14 us, 60 at 24 us, 63 at 34 us, 48 at 44 us, 20 at
+* 54 us and 4 at 64 us: the steps of the search, and 60 to 63 to 48 across
+* the top of the range, which the search passes through at ss_hot
+VC0 CS0 0 pwl(0 0 34u 0 34.001u {vdd} 44u {vdd} 44.001u 0)
+VC1 CS1 0 pwl(0 0 34u 0 34.001u {vdd} 44u {vdd} 44.001u 0)
+VC2 CS2 0 pwl(0 {vdd} 44u {vdd} 44.001u 0 54u 0 54.001u {vdd})
+VC3 CS3 0 pwl(0 0 24u 0 24.001u {vdd} 44u {vdd} 44.001u 0)
+VC4 CS4 0 pwl(0 {vdd} 64u {vdd} 64.001u 0)
+VC5 CS5 0 pwl(0 0 14u 0 14.001u {vdd} 54u {vdd} 54.001u 0)
 RC0 CS0 CODE0 1k
 RC1 CS1 CODE1 1k
 RC2 CS2 CODE2 1k
@@ -50,7 +52,7 @@ CWRNQ RN_Q 0 10f
 .control
 set num_threads=1
 save v(RP_I) v(RN_I) v(RP_Q) v(RN_Q) v(OSC_EN) v(OSC_CLK) v(VBB)
-tran 5n 54u
+tran 5n 74u
 let vi = v(RP_I) - v(RN_I)
 let vq = v(RP_Q) - v(RN_Q)
 wrdata startup.dat vi vq v(OSC_EN) v(OSC_CLK) v(VBB)

@@ -14,7 +14,8 @@ QUIET = 1e-3
 
 # segments of startup.sp: (name, start, stop) in seconds
 STEPS = [("start", 1.031e-6, 14e-6), ("step_20_52", 14e-6, 24e-6), ("step_52_60", 24e-6, 34e-6),
-         ("step_60_20", 34e-6, 44e-6), ("step_20_4", 44e-6, 54e-6)]
+         ("step_60_63", 34e-6, 44e-6), ("step_63_48", 44e-6, 54e-6), ("step_48_20", 54e-6, 64e-6),
+         ("step_20_4", 64e-6, 74e-6)]
 
 
 def main():

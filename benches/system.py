@@ -3,6 +3,7 @@
 # system.py  whole-circuit calibration, then AC, noise and supply runs
 # ---------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,21 +17,26 @@ ROOT = Path(__file__).resolve().parent.parent
 CENTRE = 2.0e6
 T_ENABLE = 1.0e-6
 T_STOP = 64e-6
-# The replica runs at 0.983 of the section-1 centre at every corner (make
-# ratio), so 8 of its periods at a 2.0 MHz filter span 130 reference cycles.
-TARGET = 130
+# The drawn replica runs at about 0.975 of the filter's centre, its nodes
+# carrying more wiring than section 1's, so 8 of its periods at a 2.0 MHz
+# filter span 131 reference cycles (system bench on the extracted core).
+TARGET = 131
+# CODE, DONE and CAL_ERR settle within this time after DONE rises
+HOLD = 0.2e-6
+SAVED = ["v(EN)", "v(DONE)", "v(CAL_ERR)", "v(OSC_EN)", "v(OSC_CLK)", "v(KICK)", "i(VDDS)"] + [
+    f"v(CODE{bit})" for bit in range(6)]
 
 
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
 
-def head(title, tops=("murtrack",)):
-    includes = "".join(f".include {ROOT}/spice/{top}.spice\n" for top in tops)
+def head(title):
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-{includes}.option method=gear reltol=1e-4
+.include {ROOT}/spice/murtrack.spice
+.option method=gear reltol=1e-4
 """
 
 
@@ -44,20 +50,48 @@ CLNQ OUTN_Q 0 0.5p
 IREF VDD IREF {iref}
 """
 
-# Replica side alone, wired as in murtrack.spice, for the mismatch samples.
-REPLICA = """
-XDAC VDD 0 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBN VCM VAMP mt_dac
-XREP VDD 0 VBN VCM OSC_EN KICK VBB RP_I RN_I RP_Q RN_Q VBNR mt_replica
-XPK  VDD 0 RP_I RN_I RP_Q RN_Q VAMP VBNR VPK VPKREF VCM mt_peak
-XEA  VDD 0 OSC_EN VBNR VPK VPKREF VCM VBB mt_erramp
-XCMP VDD 0 OSC_EN RP_I RN_I VBNR OSC_CLK mt_comp
-CVBN VBN 0 3.1p
-CWRPI RP_I 0 10f
-CWRNI RN_I 0 10f
-CWRPQ RP_Q 0 10f
-CWRNQ RN_Q 0 10f
+# A mismatch sample calibrates on murtrack without section 2, its last
+# instance, so that every other device draws the same mismatch as in the
+# whole-circuit decks of that sample: one seed, one die.
+CALIBRATION_DUT = """
+XDUT VDD 0 IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 OSC_EN KICK OSC_CLK
++    INP_I INN_I INP_Q INN_Q VCM murtrack_cal
 IREF VDD IREF {iref}
 """
+OUTPUTS = ("OUTP_I", "OUTN_I", "OUTP_Q", "OUTN_Q")
+
+
+def without_section_two(text):
+    """murtrack_cal: the murtrack subcircuit of `text` without its last
+    instance XS2 and without the output pins that only XS2 drives."""
+    lines = text.splitlines()
+    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".subckt murtrack ")), None)
+    if start is None:
+        raise measure.MeasureError("no .subckt murtrack found")
+    stop = next((n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends")), None)
+    if stop is None:
+        raise measure.MeasureError(".subckt murtrack has no .ends")
+
+    # statements with their continuation lines
+    statements = []
+    for line in lines[start:stop]:
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    instances = [n for n, statement in enumerate(statements) if statement[0][:1].lower() == "x"]
+    if not instances or statements[instances[-1]][0].split()[0].upper() != "XS2":
+        raise measure.MeasureError("XS2 is not the last instance of murtrack")
+
+    header = " ".join(" ".join(line.lstrip("+").split()) for line in statements[0]).split()
+    if header[:2] != [".subckt", "murtrack"] or not all(pin in header for pin in OUTPUTS):
+        raise measure.MeasureError("the murtrack pins do not hold the four outputs")
+    pins = [pin for pin in header[2:] if pin not in OUTPUTS]
+    body = [statement for n, statement in enumerate(statements) if n not in (0, instances[-1])]
+    out = [".subckt murtrack_cal " + " ".join(pins)]
+    out += [line for statement in body for line in statement]
+    return "\n".join(out) + "\n.ends murtrack_cal\n"
+
 
 # The driving mixer is a 1 kohm source at VCM.
 QUIET_INPUTS = """
@@ -113,9 +147,11 @@ def calibrate(folder, vdd, whole):
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(ROOT / "build/rtl/mt_cal_cosim.vvp")
     cosim = (ROOT / "benches/cosim_cal.inc").read_text().replace("$ROOT/build/rtl/", "./")
-    circuit = DUT + QUIET_INPUTS if whole else REPLICA
-    tops = ("murtrack",) if whole else ("mt_section", "mt_replica")
-    text = head("* murtrack calibration transient", tops) + "VDDS VDD 0 {vdd}\n" + circuit + f"""
+    if whole:
+        circuit = DUT + QUIET_INPUTS
+    else:
+        circuit = without_section_two((ROOT / "spice/murtrack.spice").read_text()) + CALIBRATION_DUT + QUIET_INPUTS
+    text = head("* murtrack calibration transient") + "VDDS VDD 0 {vdd}\n" + circuit + f"""
 .param target={TARGET}
 VEN ENS 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {{vdd}})
 REN ENS EN 1k
@@ -130,34 +166,113 @@ CCLK CLK_REF 0 10f
 {cosim}
 .control
 set num_threads=1
-save v(EN) v(DONE) v(CAL_ERR) v(OSC_EN) v(OSC_CLK) i(VDDS) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+save {" ".join(SAVED)}
 option reltol=1e-3
+{stop_after_done(vdd) if not whole else ""}
 tran 4n {T_STOP}
-wrdata cal.dat v(EN) v(DONE) v(CAL_ERR) v(OSC_EN) v(OSC_CLK) i(VDDS) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+{resume_after_done() if not whole else ""}
+wrdata cal.dat {" ".join(SAVED)}
 .endc
 .end
 """
     ngspice(folder, "cal", text)
-    time, (en, done, error, osc_en, osc_clk, supply, *bits) = measure.read_real(folder / "cal.dat", 12)
+    time, (en, done, error, osc_en, osc_clk, kick, supply, *bits) = measure.read_real(folder / "cal.dat", len(SAVED))
     t_en = measure.first_rising(time, en, vdd / 2)
     t_done = measure.first_rising(time, done, vdd / 2, t_en)
-    first_edge = measure.first_rising(time, osc_clk, vdd / 2, t_en)
-    idle_from = t_done + 1e-6
-    if idle_from + 2e-6 > time[-1]:
-        raise measure.MeasureError(f"DONE at {t_done * 1e6:.1f} us leaves no idle window before {time[-1] * 1e6:.0f} us")
+    # F10: the comparator's level at enable is no oscillation
+    t_kick = measure.first_rising(time, kick, vdd / 2, t_en)
+    first_edge = measure.first_rising(time, osc_clk, vdd / 2, t_kick)
+    held = time >= t_done + HOLD
+    if held.sum() < 2:
+        raise measure.MeasureError(f"the run ends {1e6 * (time[-1] - t_done):.2f} us after DONE, before the code is held")
     figures = {
         "cal_us": (t_done - t_en) * 1e6,
         "first_edge_us": (first_edge - t_en) * 1e6,
-        "code": measure.code_from_levels([bit[-1] for bit in bits], vdd),
-        "cal_err": int(error[-1] > vdd / 2),
+        "code": measure.code_from_levels([bit[held][0] for bit in bits], vdd),
+        "cal_err": int(error[held][0] > vdd / 2),
     }
     if whole:
+        idle_from = t_done + 1e-6
+        if idle_from + 2e-6 > time[-1]:
+            raise measure.MeasureError(f"DONE at {t_done * 1e6:.1f} us leaves no idle window before {time[-1] * 1e6:.0f} us")
         figures["idd_ma"] = -measure.mean_between(time, supply, idle_from, time[-1]) * 1e3
     return figures
 
 
-TAILS = [f"xdut.{section}.{node}.{tail}" for section in ("xcore.xf", "xs2") for node in ("xi", "xq")
-         for tail in ("xmdt", "xmtt", "xmrt", "xmbt")]
+def stop_after_done(vdd):
+    return f"stop when v(DONE) > {vdd / 2:g}"
+
+
+def resume_after_done():
+    """A mismatch sample ends HOLD after DONE: idle current is a tt row."""
+    return f"""let t_done = time[length(time) - 1]
+delete all
+let t_end = t_done + {2 * HOLD:g}
+stop when time > $&t_end
+resume"""
+
+
+# ---------------------------------------------------------------------------
+# Tail headroom
+# ---------------------------------------------------------------------------
+# F6: the extracted core is flat and its devices are renumbered, so section
+# 1's tails are read by their drain nets, and their V_DSsat is taken from the
+# identical tails of section 2, the only devices probed by name.
+NODES = ("xi", "xq")
+TAILS = {"td": "xmdt", "tt": "xmtt", "tr": "xmrt", "tb": "xmbt"}
+
+
+def section_one_nets(netlist_text):
+    """Names of section 1's tail drain nets below xdut.xcore, as the netlist
+    holds them: hierarchical for a schematic core, flat for an extracted one."""
+    lines = netlist_text.lower().splitlines()
+    start = next((n for n, line in enumerate(lines) if line.startswith(".subckt mt_core ")), None)
+    wanted = [f"xf.{node}.{net}" for node in NODES for net in TAILS]
+    if start is None:
+        return [f"xcore.{name}" for name in wanted]
+    body = []
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        body.append(line)
+    if any(line.split()[:1] and line.split()[0] == "xf" for line in body):
+        return [f"xcore.{name}" for name in wanted]
+    tokens = {token for line in body if not line.startswith("*") for token in line.split()}
+    flat = {}
+    for token in tokens:
+        flat.setdefault(re.sub(r"[^a-z0-9]", "_", token), token)
+    missing = [name for name in wanted if name.replace(".", "_") not in flat]
+    if missing:
+        raise measure.MeasureError(f"the extracted mt_core has no net for {missing[0]}")
+    return [f"xcore.{flat[name.replace('.', '_')]}" for name in wanted]
+
+
+def margin_probes(netlist_text):
+    """Print list of the op: V_DS and V_DSsat of section 2's tails, then the
+    drain voltages of section 1's tails in the same order."""
+    probes = [f"@n.xdut.xs2.{node}.{device}.nsg13_lv_nmos[{value}]"
+              for node in NODES for device in TAILS.values() for value in ("vds", "vdss")]
+    probes += [f"v(xdut.{net})" for net in section_one_nets(netlist_text)]
+    return probes
+
+
+def tail_margin(path):
+    """Least V_DS - V_DSsat over both sections' tails, in mV, from the op print."""
+    values = []
+    for line in path.read_text().splitlines():
+        if "=" in line:
+            name, _, value = line.partition("=")
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise measure.MeasureError(f"{path}: unreadable value in {line!r}") from None
+    count = 3 * len(NODES) * len(TAILS)
+    if len(values) != count:
+        raise measure.MeasureError(f"{path} holds {len(values)} values, not {count}")
+    second = np.array(values[:2 * len(NODES) * len(TAILS)]).reshape(-1, 2)
+    first_vds = np.array(values[2 * len(NODES) * len(TAILS):])
+    margins = np.concatenate((second[:, 0] - second[:, 1], first_vds - second[:, 1]))
+    return float(np.min(margins) * 1e3)
 
 
 def frequency_runs(folder, code):
@@ -165,7 +280,7 @@ def frequency_runs(folder, code):
     common = "VDDS VDD 0 {vdd}\n" + DUT + frozen
     sweep = "ac dec 400 0.2meg 10meg"
     outputs = "v(OUTP_I)-v(OUTN_I) v(OUTP_Q)-v(OUTN_Q)"
-    margins = " ".join(f"@n.{tail}.nsg13_lv_nmos[vds] @n.{tail}.nsg13_lv_nmos[vdss]" for tail in TAILS)
+    margins = " ".join(margin_probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     text = head("* murtrack response at the calibrated code") + common + quadrature_inputs() + f"""
 .control
 set num_threads=1
@@ -212,17 +327,6 @@ wrdata supply.dat {outputs}
         "psrr_db": measure.supply_rejection_db(gain, freq, supply_out, 1.0, CENTRE),
         "tail_margin_mv": tail_margin(folder / "margins.txt"),
     }
-
-
-def tail_margin(path):
-    values = []
-    for line in path.read_text().splitlines():
-        if "=" in line and line.strip().startswith("@n."):
-            values.append(float(line.split("=")[1]))
-    if len(values) != 2 * len(TAILS):
-        raise measure.MeasureError(f"{path} holds {len(values)} values, not {2 * len(TAILS)}")
-    pairs = np.array(values).reshape(-1, 2)
-    return float(np.min(pairs[:, 0] - pairs[:, 1]) * 1e3)
 
 
 def main():

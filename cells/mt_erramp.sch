@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 1280 500 0 1 {name=p_M_bleed_b_k sig_type=std_logic lab=
 T {seven eighths of a side} 1200 545 0 0 0.22 0.22 {}
 T {integrator} 1620 -620 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -500 0 0 {name=M_int_a
-l=2u
+l=4u
 w=1u
 ng=1
 m=1
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1700 -530 0 1 {name=p_M_int_a_t sig_type=std_logic lab=i
 C {devices/lab_pin.sym} 1660 -500 0 0 {name=p_M_int_a_g sig_type=std_logic lab=diode_a}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=p_M_int_a_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 -500 0 1 {name=p_M_int_a_k sig_type=std_logic lab=VSS}
-T {quarter copy, sets K_i} 1620 -455 0 0 0.22 0.22 {}
+T {eighth copy, sets K_i} 1620 -455 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -300 0 0 {name=M_int_cas_a
 l=1u
 w=1u
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 1700 130 0 1 {name=p_M_int_out_b sig_type=std_logic lab=
 C {devices/lab_pin.sym} 1700 100 0 1 {name=p_M_int_out_k sig_type=std_logic lab=VDD}
 T {long, low drain sensitivity} 1620 145 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 300 0 0 {name=M_int_b
-l=2u
+l=4u
 w=1u
 ng=1
 m=1
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 1700 270 0 1 {name=p_M_int_b_t sig_type=std_logic lab=in
 C {devices/lab_pin.sym} 1660 300 0 0 {name=p_M_int_b_g sig_type=std_logic lab=diode_b}
 C {devices/lab_pin.sym} 1700 330 0 1 {name=p_M_int_b_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 300 0 1 {name=p_M_int_b_k sig_type=std_logic lab=VSS}
-T {quarter copy, sets K_i} 1620 345 0 0 0.22 0.22 {}
+T {eighth copy, sets K_i} 1620 345 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 500 0 0 {name=M_int_cas_b
 l=1u
 w=1u
@@ -422,8 +422,8 @@ C {devices/lab_pin.sym} 2120 500 0 1 {name=p_M_mirror_out_k sig_type=std_logic l
 T {weak inversion, headroom} 2040 545 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=M_copy_a
 l=1u
-w=9u
-ng=9
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -432,7 +432,7 @@ C {devices/lab_pin.sym} 2120 670 0 1 {name=p_M_copy_a_t sig_type=std_logic lab=c
 C {devices/lab_pin.sym} 2080 700 0 0 {name=p_M_copy_a_g sig_type=std_logic lab=diode_a}
 C {devices/lab_pin.sym} 2120 730 0 1 {name=p_M_copy_a_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 700 0 1 {name=p_M_copy_a_k sig_type=std_logic lab=VSS}
-T {proportional gain about 45} 2040 745 0 0 0.22 0.22 {}
+T {unit copy, proportional gain about 10} 2040 745 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M_copy_cas_a
 l=0.5u
 w=4u
@@ -448,8 +448,8 @@ C {devices/lab_pin.sym} 2120 900 0 1 {name=p_M_copy_cas_a_k sig_type=std_logic l
 T {low capacitance cascode} 2040 945 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=M_copy_b
 l=1u
-w=9u
-ng=9
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 2120 1070 0 1 {name=p_M_copy_b_t sig_type=std_logic lab=
 C {devices/lab_pin.sym} 2080 1100 0 0 {name=p_M_copy_b_g sig_type=std_logic lab=diode_b}
 C {devices/lab_pin.sym} 2120 1130 0 1 {name=p_M_copy_b_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1100 0 1 {name=p_M_copy_b_k sig_type=std_logic lab=VSS}
-T {proportional gain about 45} 2040 1145 0 0 0.22 0.22 {}
+T {unit copy, proportional gain about 10} 2040 1145 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=M_copy_cas_b
 l=0.5u
 w=4u
@@ -615,6 +615,29 @@ C {devices/lab_pin.sym} 3360 -530 0 1 {name=p_C_int_t sig_type=std_logic lab=VIN
 C {devices/lab_pin.sym} 3360 -470 0 1 {name=p_C_int_b sig_type=std_logic lab=VCM}
 T {2.4 pF to VCM, follows VCM steps} 3300 -455 0 0 0.22 0.22 {}
 T {capacitors} 3300 -620 0 0 0.4 0.4 {}
-T {VBB = VINT - 50 mV + K_p (VPKREF - VPK), K_p 33 to 54. The copies carry 1/8 of the
-pair current as bias; the bleed takes the rest and follows the pair tail and its headroom.
-The clamps keep VBB within about 0.3 V of VCM, so it returns quickly after start-up.} -700 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 -300 0 0 {name=C_vpk
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3360 -330 0 1 {name=p_C_vpk_t sig_type=std_logic lab=VPK}
+C {devices/lab_pin.sym} 3360 -270 0 1 {name=p_C_vpk_b sig_type=std_logic lab=VSS}
+T {1.35 pF, slows VPK as far as VPKREF} 3300 -255 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 -100 0 0 {name=C_vpr
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3360 -130 0 1 {name=p_C_vpr_t sig_type=std_logic lab=VPKREF}
+C {devices/lab_pin.sym} 3360 -70 0 1 {name=p_C_vpr_b sig_type=std_logic lab=VSS}
+T {1 pF, slows VPKREF at code steps} 3300 -55 0 0 0.22 0.22 {}
+T {VBB = VINT - 45 to 60 mV + K_p (VPKREF - VPK), K_p about 10 (DC, ss_hot). The copies carry
+1/8 of the pair current as bias; the bleed takes the rest and follows the pair tail and its
+headroom. The clamps keep VBB within about 0.3 V of VCM, so it returns quickly after start-up.
+The detector's bias steps with the code, and VPK then falls faster than VPKREF: with K_p
+near 40 the false error of 10 to 18 mV drove VBB to a clamp and the envelope 30 to 40 %
+over after a down-step. C_vpk and C_vpr slow both outputs to their sink currents.} -700 -140 0 0 0.25 0.25 {}

@@ -128,17 +128,17 @@ C {devices/lab_pin.sym} 1240 -410 0 1 {name=l64 lab=VSS}
 T {0.2 It from VBN in the filter} 1250 -400 0 0 0.2 0.2 {}
 
 T {PMOS loads} 240 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=MLP l=2u w=60u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=MLP l=2u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -930 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 240 -900 0 0 {name=l66 lab=CMI}
 C {devices/lab_pin.sym} 280 -870 0 1 {name=l67 lab=OUTP}
 C {devices/lab_pin.sym} 280 -900 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -900 0 0 {name=MLN l=2u w=60u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -900 0 0 {name=MLN l=2u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 360 -900 0 0 {name=l70 lab=CMI}
 C {devices/lab_pin.sym} 400 -870 0 1 {name=l71 lab=OUTN}
 C {devices/lab_pin.sym} 400 -900 0 1 {name=l72 lab=VDD}
-T {L 2u for low G_out, VSD_sat 0.2 V} 250 -970 0 0 0.2 0.2 {}
+T {L 2u for low G_out, wide for 0.2 V VSD_sat at ss_hot} 250 -970 0 0 0.2 0.2 {}
 
 T {CM sense through followers} 540 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -900 0 0 {name=MFP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1380 -800 0 0 {name=l130 lab=DA}
 C {devices/lab_pin.sym} 1420 -770 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l132 lab=VSS}
 T {half the load current, +-50 % authority} 1430 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -900 0 0 {name=MCP l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -900 0 0 {name=MCP l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -930 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 1380 -900 0 0 {name=l134 lab=CMO}
 C {devices/lab_pin.sym} 1420 -870 0 1 {name=l135 lab=CMO}

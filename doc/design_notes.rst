@@ -103,3 +103,114 @@ The first system run at tt failed after its calibration because the AC deck
 looked for its noise spectrum in the plot noise1, which ngspice had named
 noise2 after an operating point and two AC sweeps. The noise analysis now runs
 first in the supply deck, where its spectrum is noise1.
+
+10 Replica g_b starved at the top of the range
+==============================================
+
+The first replica cancelled its loss with the small g_b pair of mt_gm run at
+about 2.6 I_t from a line of its own. That pair worked at another current
+density and inversion level than the g_r pair it cancelled, so the ratio it
+needed moved with the code, and at ss_hot the trim topped out at code 60 with
+5.8 mV left of a 30 mV set-point. The replica's own g_b now runs at the
+filter ratio, and cross-coupled pairs made like g_r (8/11 of its width, 11/8
+of its rsil, 8 tail fingers on the same line) cancel the loss: 0.73 g_r fixed
+and up to 0.73 g_r steered by VBB on each node pair. The needed ratio now lies
+between 0.96 and 1.25 g_r over codes 0 to 63 at the four corners, inside the
+trim range of 0.73 to 1.42 (AC runs of one replica section, schematic).
+
+11 Added pairs pulled the replica's common mode
+===============================================
+
+Drawn from the replica's nodes, the tail current of the added pairs made the
+common-mode loop carry up to 28 % more current than section 1's, which moved
+the operating point of g_t and shifted the replica by -1.4 to -2.2 % against
+the section, differently at each corner. PMOS copies now return each added
+tail current to its node pair, so the section's loads carry exactly the
+filter's current. The replica then runs at 0.997 of the section-1 centre at
+every corner (0.06 % spread, schematic), and TARGET is 128.
+
+12 Amplitude overshoot after a down-step
+========================================
+
+The detector's bias follows the code, and after a down-step VPK fell faster
+than VPKREF, a false error of 10 to 18 mV that the proportional path (gain
+about 40) turned into a VBB swing to its clamp: 30 to 48 % overshoot. VPK and
+VPKREF now carry 1.35 pF and 1 pF of cap_cmim, and the proportional gain is
+about 10 (M_copy of mt_erramp 2 um in place of 9 um). A faster integrator was
+tried and wound up by 180 mV between OSC_EN and KICK, so the integrator stays
+slow.
+
+13 Comparator and detector offsets against the amplitude
+========================================================
+
+In one mismatch sample of the first cut the regulated replica held only 12 mV
+at code 32, because the detector's offset moved the set-point, and after the
+step to code 16 the comparator's offset plus half its hysteresis exceeded the
+amplitude: the replica still ran at 1.805 MHz, but OSC_CLK stopped and the
+watchdog ended the search. The comparator now has a 5 um by 1.5 um NMOS
+preamplifier pair ahead of a PMOS-input latch (3-sigma offset 8.0 mV, 25
+seeds at tt), and the detector's reference, bias and mirror devices are 16
+times larger in area (3-sigma set-point error 10.0 mV). Together they reach
+12.8 mV (root sum square) against 30 mV, above the third of the amplitude
+that the budget asks. Larger input pairs were tried and slowed the detector
+after enable until the start-up overshot by 72 %.
+
+14 Tail headroom at ss_hot
+==========================
+
+At ss_hot and code 55 the g_d tails of section 2 sat 18 mV out of saturation
+(V_DS - V_DSsat, operating point), since section 1's outputs lie 33 mV below
+VCM there and the PMOS loads, at L 2 um and 60 um wide, needed 0.29 V of
+V_SD. The loads are now 120 um wide (six 20 um fingers, and the CMFB diode
+MCP 24 um to keep 1:5), which returns about 60 mV at the top of the supply,
+and the VCM replica device of mt_dac is 0.45 um wide in place of 0.6 um, which
+raises VCM by 20 to 60 mV. The least tail margin of a calibrated system run
+went from -9 mV to 34 mV at ss_hot and from 18 to 48 mV at tt (schematic,
+system bench), against the 50 mV that the plan aims at.
+
+15 Extracted transient too slow
+===============================
+
+The first system run on the extracted core had not finished its calibration
+transient at ss_hot after 30 minutes, against 10 minutes for the schematic.
+Magic lists each transistor finger as a device (611 fingers, which merge
+into 163 transistors) and writes 5,546 couplings between inner nets, most of
+a few attofarads. On a 6 us stretch of the calibration at
+ss_hot, merging the fingers and grounding the couplings below 1 fF took 92 s,
+against 55 s for the schematic core and over 6 minutes for the netlist as
+extracted; keeping the couplings down to 0.5 fF took 119 s. The system runs
+now simulate Magic's netlist reduced that way (layout/reduce_core.py), which
+keeps every coupling of 1 fF or more, the I-to-Q couplings of the signal nets
+among them.
+
+16 Amplitude loop overshoot, three attempts
+===========================================
+
+The row amplitude_loop_overshoot (at most 20 % after start-up and after each
+code step of the startup bench) is still missed. The attempts so far, all on
+the schematic replica:
+
+1. First cut, g_b from the small pair of mt_gm, proportional gain about 40:
+   32 % at tt and 346 % at ss_hot, where the trim topped out at code 60.
+2. g_b line of note 10, proportional gain about 10, capacitors on VPK and
+   VPKREF (note 12), bench steps 20 to 52, 52 to 60, 60 to 20, 20 to 4, 4 to
+   63 and 63 to 48: 13.9 % at tt, 16.6 % at ss_cold and 17.1 % at ff_cold,
+   218 % at ss_hot, where after the jump from code 4 to 63 the envelope fell
+   to 12 mV and had not recovered in 10 us.
+3. Wider loads and higher VCM (note 14), comparator and detector of note 13,
+   bench steps 20 to 52, 52 to 60, 60 to 63, 63 to 48, 48 to 20 and 20 to 4
+   (the search never jumps from code 4 to 63; its largest step up is 32 to
+   48): 16.7 % at tt, 22.2 % at ff_cold and 28.9 % at ss_hot. A smaller
+   VPKREF capacitor gave 15.5, 21.8 and 29.0 %, a larger one 22.0, 28.6 and
+   28.7 %, and half the proportional gain 13.3 % at tt and 22.0 % at ff_cold
+   but 76 % at ss_hot, so the design keeps the values of attempt 2.
+
+Two causes remain. At ss_hot and code 63 the needed ratio is 1.25 g_r, VBB
+sits at the top of its range and the replica holds 27 mV, 29 % under its
+38 mV set-point there; after the step to 48 the envelope rises to 56 mV, and
+the integrator, kept slow against windup between OSC_EN and KICK, takes over
+8 us to bring it back. At ff_cold the step from 20 to 4 lifts the envelope
+from 23.7 to 28.8 mV within 0.2 us, before the loop can act, and it settles
+again within 0.5 us; the counter waits two periods after every step, so the
+search does not see it. An integrator released at KICK rather than at OSC_EN,
+which could then be faster, is the next change to try.

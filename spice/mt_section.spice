@@ -12,10 +12,24 @@ XI  VDD VSS VBN VBNB VCM INP_I INN_I OUTN_Q OUTP_Q OUTP_I OUTN_I CM_I CM_I mt_gm
 XQ  VDD VSS VBN VBNB VCM INP_Q INN_Q OUTP_I OUTN_I OUTP_Q OUTN_Q CM_Q CM_Q mt_gm
 
 * floating capacitors, anti-parallel halves of 5 pF
-XCI1 OUTP_I OUTN_I cap_cmim w={cside} l={cside} m=1
-XCI2 OUTN_I OUTP_I cap_cmim w={cside} l={cside} m=1
-XCQ1 OUTP_Q OUTN_Q cap_cmim w={cside} l={cside} m=1
-XCQ2 OUTN_Q OUTP_Q cap_cmim w={cside} l={cside} m=1
+* Each half is four units of cside/2 square, as drawn in the interleaved
+* unit array of layout/mt_core.tcl.
+XCI1A OUTP_I OUTN_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI1B OUTP_I OUTN_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI1C OUTP_I OUTN_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI1D OUTP_I OUTN_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI2A OUTN_I OUTP_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI2B OUTN_I OUTP_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI2C OUTN_I OUTP_I cap_cmim w={cside/2} l={cside/2} m=1
+XCI2D OUTN_I OUTP_I cap_cmim w={cside/2} l={cside/2} m=1
+XCQ1A OUTP_Q OUTN_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ1B OUTP_Q OUTN_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ1C OUTP_Q OUTN_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ1D OUTP_Q OUTN_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ2A OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ2B OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ2C OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
+XCQ2D OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
 
 * common-mode capacitors, 0.5 pF a node
 * Without them the common-mode loop of an unloaded node (section 1, the

@@ -4,9 +4,9 @@
 * The calibration logic mt_cal sits beside this level and drives CODE0 to
 * CODE5, OSC_EN and KICK, and reads OSC_CLK.
 
+* mt_core, drawn and extracted, comes from the cell netlists of the run;
+* section 2 is a schematic level.
 .include mt_section.spice
-.include mt_replica.spice
-.include mt_core.spice
 
 .subckt murtrack VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + OSC_EN KICK OSC_CLK INP_I INN_I INP_Q INN_Q OUTP_I OUTN_I OUTP_Q OUTN_Q VCM
@@ -18,16 +18,19 @@ XDAC VDD VSS EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBN VCM VAMP mt_dac
 XCORE VDD VSS VBN VCM OSC_EN KICK VBB INP_I INN_I INP_Q INN_Q
 +     M_PI M_NI M_PQ M_NQ RP_I RN_I RP_Q RN_Q VBNR mt_core
 
-* section 2, floating capacitors 0.25 pF smaller for the pin loads
-XS2 VDD VSS VBN VBN VCM M_PI M_NI M_PQ M_NQ OUTP_I OUTN_I OUTP_Q OUTN_Q
-+   mt_section cside=57.0u
-
 * amplitude loop
 XPK  VDD VSS RP_I RN_I RP_Q RN_Q VAMP VBNR VPK VPKREF VCM mt_peak
 XEA  VDD VSS OSC_EN VBNR VPK VPKREF VCM VBB mt_erramp
 
 * squarer
 XCMP VDD VSS OSC_EN RP_I RN_I VBNR OSC_CLK mt_comp
+
+* section 2, floating capacitors 0.25 pF smaller for the pin loads
+* It stays the last instance: the calibration deck of a mismatch sample
+* leaves it out, and the kit draws mismatch in netlist order, so every other
+* device takes the same draw in both decks.
+XS2 VDD VSS VBN VBN VCM M_PI M_NI M_PQ M_NQ OUTP_I OUTN_I OUTP_Q OUTN_Q
++   mt_section cside=57.0u
 
 * wire loads
 Cw_vbn  VBN  VSS 50f

@@ -15,7 +15,7 @@ VDD = 1.2
 
 def write_run(folder, amplitude):
     """startup.dat as the deck writes it: five real vectors, each with time."""
-    time = np.arange(0, 54e-6, 2e-9)
+    time = np.arange(0, 74e-6, 2e-9)
     phase = 2 * math.pi * 2e6 * time
     envelope = amplitude(time)
     osc_en = np.where(time > 1.0315e-6, VDD, 0.0)
@@ -46,7 +46,7 @@ def test_first_order_start_and_step_overshoot(tmp_path):
     assert code == 0
     expected = 2.1 - 1.0315 + math.log(10)
     assert figures["start_us"] == pytest.approx(expected, abs=0.02)
-    assert figures["overshoot_step_60_20_pct"] == pytest.approx(20.0, rel=0.02)
+    assert figures["overshoot_step_60_63_pct"] == pytest.approx(20.0, rel=0.02)
     assert figures["overshoot_pct"] == pytest.approx(20.0, rel=0.02)
     assert figures["amplitude_start_mv"] == pytest.approx(30.0, rel=0.01)
 

@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# test_system.py  known answers for the system bench's netlist and probes
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import system  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def instances(text):
+    return [line.split()[0].upper() for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+# ---------------------------------------------------------------------------
+# Calibration deck of a mismatch sample
+# ---------------------------------------------------------------------------
+
+def test_calibration_deck_keeps_every_instance_but_section_two():
+    text = (ROOT / "spice/murtrack.spice").read_text()
+    whole = instances(text)
+    derived = system.without_section_two(text)
+    assert whole[-1] == "XS2"
+    assert instances(derived) == whole[:-1]
+    assert derived.startswith(".subckt murtrack_cal ")
+    pins = " ".join(line.lstrip("+") for line in derived.splitlines()[:1]).split()[2:]
+    assert "OUTP_I" not in pins and "VCM" in pins and "IREF" in pins
+    assert derived.rstrip().endswith(".ends murtrack_cal")
+
+
+def test_section_two_ahead_of_other_instances_fails():
+    with pytest.raises(measure.MeasureError, match="last instance"):
+        system.without_section_two((CASES / "murtrack_section_two_first.spice").read_text())
+
+
+def test_missing_murtrack_fails():
+    with pytest.raises(measure.MeasureError, match="no .subckt murtrack"):
+        system.without_section_two("* nothing\n.subckt other A B\n.ends\n")
+
+
+# ---------------------------------------------------------------------------
+# Tail probes
+# ---------------------------------------------------------------------------
+
+def test_schematic_core_is_probed_by_hierarchy():
+    nets = system.section_one_nets("* cells\n.subckt mt_gm A B\n.ends\n")
+    assert nets[0] == "xcore.xf.xi.td" and nets[-1] == "xcore.xf.xq.tb" and len(nets) == 8
+
+
+def test_flat_core_is_probed_by_its_net_names():
+    nets = system.section_one_nets((CASES / "mt_core_flat.spice").read_text())
+    assert nets == ["xcore.xf_xi_td", "xcore.xf_xi_tt", "xcore.xf_xi_tr", "xcore.xf_xi_tb",
+                    "xcore.xf_xq_td", "xcore.xf_xq_tt", "xcore.xf_xq_tr", "xcore.xf_xq_tb"]
+
+
+def test_flat_core_without_a_tail_net_fails():
+    text = (CASES / "mt_core_flat.spice").read_text().replace("xf_xq_TB", "n17")
+    with pytest.raises(measure.MeasureError, match="xf.xq.tb"):
+        system.section_one_nets(text)
+
+
+def margins_file(tmp_path, second, first):
+    """second: 8 (vds, vdss) pairs of section 2; first: 8 drain voltages of section 1."""
+    lines = [f"@n.x{n}[vds] = {vds:.6e}\n@n.x{n}[vdss] = {vdss:.6e}" for n, (vds, vdss) in enumerate(second)]
+    lines += [f"v(x{n}) = {vds:.6e}" for n, vds in enumerate(first)]
+    path = tmp_path / "margins.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_tail_margin_known_answer(tmp_path):
+    second = [(0.30, 0.10)] * 8
+    first = [0.30] * 8
+    assert system.tail_margin(margins_file(tmp_path, second, first)) == pytest.approx(200.0)
+
+
+def test_tail_margin_takes_the_worse_section_in_either_order(tmp_path):
+    second = [(0.30, 0.10)] * 7 + [(0.15, 0.10)]
+    first = [0.30] * 8
+    assert system.tail_margin(margins_file(tmp_path, second, first)) == pytest.approx(50.0)
+    first = [0.30] * 7 + [0.09]
+    second = [(0.30, 0.10)] * 8
+    assert system.tail_margin(margins_file(tmp_path, second, first)) == pytest.approx(-10.0)
+
+
+def test_tail_margin_of_a_garbled_file_fails(tmp_path):
+    path = margins_file(tmp_path, [(0.3, 0.1)] * 8, [0.3] * 8)
+    path.write_text(path.read_text().replace("3.000000e-01", "nonsense", 1))
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        system.tail_margin(path)
+
+
+def test_tail_margin_with_a_value_missing_fails(tmp_path):
+    path = margins_file(tmp_path, [(0.3, 0.1)] * 8, [0.3] * 7)
+    with pytest.raises(measure.MeasureError, match="not 24"):
+        system.tail_margin(path)

@@ -76,7 +76,7 @@ RIPQ INP_Q VCM 1k
 RINQ INN_Q VCM 1k
 .control
 set num_threads=1
-ac lin 801 0.5meg 6meg
+ac lin 401 1.3meg 3.6meg
 wrdata replica.dat v(RP_I)-v(RN_I)
 .endc"""
 
@@ -85,7 +85,7 @@ def section_analysis():
     return system.quadrature_inputs() + """
 .control
 set num_threads=1
-ac lin 1101 0.5meg 6meg
+ac lin 391 0.6meg 4.5meg
 wrdata section.dat v(OUTP_I)-v(OUTN_I)
 .endc"""
 

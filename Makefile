@@ -78,8 +78,8 @@ $(LVSVIEW): spice/mt_core.spice spice/mt_section.spice spice/mt_replica.spice $(
 # fingers merged and the smallest couplings grounded (layout/reduce_core.py).
 extract: $(CORE_EXT)
 
-$(CORE_EXT): $(CORE_GDS) $(LVSVIEW) layout/reduce_core.py signoff/mt_core.toml
-	$(SIGNOFF) extract signoff/mt_core.toml mt_core
+$(CORE_EXT): $(CORE_GDS) $(LVSVIEW) layout/reduce_core.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml mt_core
 	$(PYTHON) layout/reduce_core.py $(BUILD)/extracted/mt_core.spice $@
 
 core: layout lvsview

@@ -6,9 +6,11 @@
 murtrack design notes
 =========================
 
-Each note below records one failure met while the first cut was built, its
-cause and its fix. Figures are from schematic simulations at the corner named,
-with the development decks that preceded the committed benches.
+Each note below records one failure met while the design was built, its
+cause and its fix. Notes 1 to 9 come from the first cut on schematics, with
+the development decks that preceded the committed benches. Notes 10 to 17
+come from the drawn core and the repairs of the calibration; their figures
+are schematic unless a note names the extracted core.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -116,7 +118,8 @@ filter ratio, and cross-coupled pairs made like g_r (8/11 of its width, 11/8
 of its rsil, 8 tail fingers on the same line) cancel the loss: 0.73 g_r fixed
 and up to 0.73 g_r steered by VBB on each node pair. The needed ratio now lies
 between 0.96 and 1.25 g_r over codes 0 to 63 at the four corners, inside the
-trim range of 0.73 to 1.42 (AC runs of one replica section, schematic).
+trim range of 0.73 to 1.42 (AC runs of one replica section before the wider
+loads of note 14, schematic).
 
 11 Added pairs pulled the replica's common mode
 ===============================================
@@ -182,6 +185,17 @@ extracted; keeping the couplings down to 0.5 fF took 119 s. The system runs
 now simulate Magic's netlist reduced that way (layout/reduce_core.py), which
 keeps every coupling of 1 fF or more, the I-to-Q couplings of the signal nets
 among them.
+
+17 Core bench stalled at ss_cold
+================================
+
+On Magic's netlist as extracted, one operating point of the core bench's
+replica at ss_cold ran for over 16 minutes after dynamic gmin stepping, in
+the first clean-clone run with the drawn core, while the other corners took
+one to two minutes a run. The core bench now simulates the same reduced
+netlist as the system runs, with 401 points from 1.3 to 3.6 MHz for the
+replica's resonance and 391 from 0.6 to 4.5 MHz for section 1, and all four
+corners take 30 s together.
 
 16 Amplitude loop overshoot, three attempts
 ===========================================

@@ -42,10 +42,11 @@ yet).
        of 11 LSB, tails sized so that typical lands near code 20, final
        neighbour comparison.
      - system at ss_hot and ff_cold (fc_mhz, code, cal_err), ``make range``.
-       The replica spans 1.48 to 4.13 MHz at ff_cold and 0.76 to 2.07 MHz at
+       The replica spans 1.51 to 4.19 MHz at ff_cold and 0.79 to 2.12 MHz at
        ss_hot over codes 0 to 63 (schematic, doc/range.rst); the codes that
-       centre section 1 are 21 (tt), 27 (ss_cold), 54 (ss_hot) and 6
-       (ff_cold) (doc/ratio.rst).
+       centre the schematic section 1 are 20 (tt), 26 (ss_cold), 53 (ss_hot)
+       and 6 (ff_cold) (doc/ratio.rst). On the extracted core the search
+       ends at codes 22, 28, 57 and 7 (clean-clone system run).
    * - R2
      - serious
      - A CMFB sense pair on the node gives G_cm of 12 uS, a third of G_tot, and
@@ -63,7 +64,7 @@ yet).
      - Replica amplitude of 30 mV peak differential (VAMP 15 mV above VCM per
        side), hysteresis about 6 mV, TARGET absorbs the typical ratio.
      - ``make ratio``, system fc_mhz at every corner. Replica-to-section ratio
-       0.981 to 0.985 over the corners (schematic, doc/ratio.rst).
+       0.9967 to 0.9978 over the corners (schematic, doc/ratio.rst).
    * - R4
      - serious
      - g_b at 1.3 times the loss from full scale overshoots to about 0.45 V and
@@ -140,8 +141,128 @@ yet).
      - The replica is regulated to 30 mV peak differential (15 mV per side)
        by a mean-square detector with a gain of about 3.5 ahead of its
        followers, so the set-point no longer leans on a follower's threshold,
-       and TARGET is 130 to absorb the typical ratio.
+       and TARGET absorbs the typical ratio: 131 with the drawn core, whose
+       replica nodes carry more wiring than section 1's.
      - ``make ratio`` at the four corners: the regulated replica runs at
-       0.9811 (ss_hot) to 0.9846 (ss_cold) of the section-1 centre, a spread
-       of 0.35 %, with 24 to 30 mV of amplitude (11.9 mV at ss_hot, where the
-       g_b trim tops out). Schematic, doc/ratio.rst.
+       0.9967 (tt, ss_cold) to 0.9978 (ff_cold) of the section-1 centre, a
+       spread of 0.11 % (schematic, doc/ratio.rst), with 23 to 30 mV of
+       amplitude but 1.6 mV at ss_hot and code 53, where the replica started
+       at that code has not yet reached its amplitude 14 us after OSC_EN.
+       On the extracted core the calibrated centre lies at 2.001 to 2.021 MHz
+       over the corners (clean-clone system run).
+
+3 Review of the first cut
+=========================
+
+The first whole circuit on transistors was reviewed from its netlists,
+benches, configuration and the waveforms of a clean-clone sign-off run, and
+the plan of the next work items was read against it. The table gives each
+finding, its fix and the run that covers it, with that run's result. Results
+name their run and view. "Development run" means a ``signoff sim`` run of the
+committed bench on this design in the work tree, before the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - F1
+     - serious
+     - Under mismatch 2 of 10 samples ended the search at code 16 with the
+       filter at 1.83 and 1.84 MHz, one with CAL_ERR. In one, the
+       comparator's offset plus half its hysteresis exceeded the 9 to 13 mV
+       that the loop held, so OSC_CLK stopped while the replica ran on.
+     - Comparator preamplifier and larger detector references (design note
+       13): 3-sigma offsets 8.0 mV and 10.0 mV, 12.8 mV together against
+       30 mV (25 seeds at tt, each block alone, schematic), above the third
+       of the amplitude that section 4 of the plan asks. Replica g_b line of
+       note 10, which holds 24 to 31 mV at the codes of the search.
+     - Project rows centre_frequency_mismatch and
+       calibration_error_mismatch over the 10 samples, met in the
+       clean-clone run on the extracted core: codes 20 to 22, centre 1.944
+       to 2.029 MHz, no CAL_ERR.
+       The 30-seed record at ss_hot (``make mc MC_CORNER=ss_hot
+       SAMPLES=30``) has not been made yet.
+   * - F2
+     - serious
+     - At ss_hot the trim topped out at code 60 and the replica held
+       5.8 mV.
+     - g_b made of pairs like g_r (note 10): the needed ratio lies between
+       0.96 and 1.25 g_r over codes 0 to 63 at the four corners, inside the
+       trim's 0.73 to 1.42 (AC runs of one replica section before the wider
+       loads of note 14, schematic).
+     - startup across the top of the range (60 to 63 to 48) at ss_hot:
+       27 mV at code 63 against 38 mV at code 20, 29 % under the set-point
+       (clean-clone run, schematic replica). Not yet met from a cold start:
+       ``make range`` (doc/range.rst, schematic) finds 22 to 31 mV at every
+       code at tt, ss_cold and ff_cold, but at ss_hot 13 mV at codes 0 and
+       48 and under 1 mV at 56 and 63 after 8 to 14 us, where the slow
+       integrator has not yet moved VBB from its reset value.
+   * - F3
+     - serious
+     - Amplitude loop overshoot of 32 % at tt and 346 % at ss_hot.
+     - Proportional gain about 10, capacitors on VPK and VPKREF, the g_b
+       line of F2 (note 12). Not yet met after three attempts (note 16).
+     - amplitude_loop_overshoot, pending with its best figures: 16.7 % (tt),
+       7.9 % (ss_cold), 28.9 % (ss_hot), 22.2 % (ff_cold), clean-clone run
+       of the startup bench, schematic.
+   * - F4
+     - moderate
+     - A g_t tail at ss_hot 9 mV out of saturation.
+     - PMOS loads 120 um wide and VCM replica device 0.45 um wide (note 14).
+     - Project row tail_saturation (system tail_margin_mv at least 0),
+       clean-clone run on the extracted core: 41.5 mV (tt), 68.1 mV
+       (ss_cold), 32.0 mV (ss_hot), 26.6 mV (ff_cold); 50 mV, the aim of R8,
+       is not reached at tt, ss_hot and ff_cold.
+   * - F5
+     - serious
+     - The calibration deck of a sample and its response deck drew
+       different dies, and section 1 took the replica's draws.
+     - Section 2 is the last instance of murtrack; a sample calibrates on
+       murtrack_cal, written by the system bench from murtrack.spice without
+       section 2.
+     - Review bench die (``signoff sim benches/review.toml die --corner tt
+       --samples 2 --schematic``): the g_t device XMT1 of the replica shifts
+       by -3.058 and -2.415 mV in both decks of samples 1 and 2, and section
+       1's by -0.747 and -6.639 mV in both.
+   * - F6
+     - serious
+     - Tail probes named devices inside mt_core, which the extracted core
+       renumbers.
+     - Section 1's tails are read by their drain nets, which keep their
+       names in the flat extraction (xf_xi_tt), and V_DSsat is taken from
+       section 2's identical tails.
+     - system on the extracted core prints tail_margin_mv at every corner
+       (F4). Unit tests read a flat and a hierarchical core.
+   * - F7
+     - serious
+     - LVS of mt_core cannot match a schematic with wire-load capacitors.
+     - ``make lvsview`` writes the core's levels without them, under names
+       of their own.
+     - ``make core``: DRC clean and LVS match on the core, LVS failure under
+       the planted fault gt_gate_on_outp_q (sign-off of mt_core.toml).
+   * - F8
+     - moderate
+     - model_agreement compares two quantised searches near a tie.
+     - The model bench will compare at the code the transistors held.
+     - Open with the model, which is not built yet.
+   * - F9
+     - serious
+     - CPU time of the next work items.
+     - Sample transients end 0.4 us after DONE; the system runs simulate a
+       reduced extraction (note 15).
+     - The extracted system run at ss_hot did not finish in 30 minutes on
+       Magic's netlist as written. With the reduced netlist the clean-clone
+       ``.ci/run`` took 35.5 minutes and 231 CPU-minutes; the minutes of each
+       bench are in doc/cpu_time.rst.
+   * - F10
+     - minor
+     - first_edge_us read the comparator's level at enable as an edge.
+     - The first OSC_CLK edge after KICK is reported.
+     - system first_edge_us: 1.08 us (tt), 1.51 us (ss_cold), 1.10 us
+       (ss_hot), 1.37 us (ff_cold) after EN, clean-clone run on the
+       extracted core.

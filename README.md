@@ -35,49 +35,72 @@ of I_t, so one code sets all three and only the centre is measured.
 
 ## Results
 
-The figures below come from the system, startup and cmfb benches of the
-`signoff run` of this design in a clean clone by `.ci/run` (24.0 minutes
-on 8 cores), on schematics with estimated wire loads. No block is drawn yet, so
-no figure is from an extracted layout, and the model does not exist yet.
+The figures below come from the `signoff run` of both configurations in a
+clean clone by `.ci/run`, on commit b6d092a (35.5 minutes on 8 cores, with
+other runs sharing the machine; doc/cpu_time.rst). In the system bench, section 1
+and the replica are the drawn core mt_core, extracted by Magic with its
+parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
+layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
+comparator are schematics with estimated wire loads. The startup and cmfb
+benches are schematic decks of the replica side and of one section. No
+figure comes from the model, which does not exist yet. signoff's own table
+marks the system rows "on the schematic", because that bench also holds
+schematic cells; the netlist of each system run names mt_core as extracted.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Centre frequency (MHz) | 1.9 to 2.1 | 2.011 | 1.984 | 2.011 | 2.031 |
-| -3 dB bandwidth (MHz) | 0.8 to 1.25 | 1.042 | 0.991 | 1.113 | 1.072 |
-| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | 6.27 | 6.86 | 4.88 | 6.07 |
-| Image rejection (dB) | at least 24 (27 stretch) | 28.1 | 28.8 | 27.0 | 27.7 |
-| Input noise at 2 MHz (nV/rtHz) | at most 70 | 41.2 | 36.4 | 48.7 | 37.3 |
-| Calibration time (us) | at most 60 | 40.9 | 42.2 | 43.0 | 39.0 |
-| Calibrated code | | 21 | 26 | 55 | 7 |
-| Supply current after calibration (mA) | at most 1.4 at tt | 0.626 | 0.596 | 1.067 | 0.430 |
-| Replica start-up (us) | at most 10 | 1.25 | 1.26 | 1.98 | 1.27 |
-| Amplitude-loop overshoot (%) | at most 20 | 32 | 34 | 346 | 39 |
-| CM loop phase margin (deg) | at least 45 | 114 | 111 | 118 | 113 |
+| Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Centre frequency (MHz) | 1.9 to 2.1 | extracted core | 2.021 | 2.017 | 2.019 | 2.001 |
+| -3 dB bandwidth (MHz) | 0.8 to 1.25 | extracted core | 1.048 | 1.010 | 1.124 | 1.059 |
+| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.27 | 6.84 | 4.80 | 6.08 |
+| Image rejection (dB) | at least 24 (27 stretch) | extracted core | 28.0 | 28.6 | 26.9 | 27.8 |
+| Input noise at 2 MHz (nV/rtHz) | at most 70 | extracted core | 43.7 | 38.5 | 52.0 | 39.6 |
+| Calibration time (us) | at most 60 | extracted core | 41.8 | 43.2 | 43.3 | 39.7 |
+| Calibrated code | | extracted core | 22 | 28 | 57 | 7 |
+| CAL_ERR | 0 | extracted core | 0 | 0 | 0 | 0 |
+| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.647 | 0.634 | 1.124 | 0.433 |
+| Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.1 | 32.0 | 26.6 |
+| Replica start-up (us) | at most 10 | schematic | 1.61 | 2.62 | 2.64 | 1.30 |
+| Amplitude-loop overshoot (%) | at most 20 | schematic | 16.7 | 7.9 | 28.9 | 22.2 |
+| CM loop phase margin (deg) | at least 45 | schematic | 131.5 | 128.2 | 135.0 | 130.9 |
+| Section-1 centre, core bench (MHz) | 1.9 to 2.1 | extracted core | 1.966 | 1.968 | 1.971 | 1.960 |
 
-Over the 10 fixed mismatch samples at tt the image rejection is 26.6 dB at
-worst (limit 20 dB) and the supply rejection 61.7 dB at worst (limit 30 dB).
-The amplitude-loop overshoot misses its limit and stands in the pending list
-with the reason, as does every part not built yet (model, logic bench, flow,
-drawn core). Two of the ten mismatch samples end their search at code 16, with
-the filter at 1.83 and 1.84 MHz (one with CAL_ERR). No row judges the centre
-over the samples yet, and the pending list records it.
+Over the 10 fixed mismatch samples at tt, each calibrated on murtrack
+without section 2 and measured on the whole circuit with the same draw, the
+centre lies between 1.944 and 2.029 MHz with codes 20 to 22 and no CAL_ERR,
+the image rejection is 26.9 dB at worst (limit 20 dB) and the supply
+rejection 57.5 dB at worst (limit 30 dB). The drawn core is 460.8 um by
+380.4 um (0.175 mm2), with no DRC error in the kit's KLayout deck and an LVS
+match; doc/mt_core.png shows it. The image rejection at ss_hot misses the
+27 dB stretch row, which gates nothing. The amplitude-loop overshoot misses
+its limit at ss_hot and ff_cold and stands in the pending list with its best
+figures, as does every part not built yet (model, logic bench, flow).
 
 ## Commands
 
 `make typ` runs the whole circuit at the typical corner: the calibration
 transient with mt_cal in ngspice's d_cosim, then the AC, noise and supply runs
-at the code it found. `make check` is the test command: it builds the netlists
-and the logic, runs the unit tests of the measurement code, runs `signoff run`
-on the configuration and prints the pending list.
+at the code it found. `make check` is the test command: it builds the
+netlists, the logic and the drawn core with its extraction, runs the unit
+tests, runs `signoff run` on both configurations (signoff/mt_core.toml for
+the drawn core, signoff/murtrack.toml for the whole filter) and prints the
+pending list.
 
 | Target | Does |
 |---|---|
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
-| `make mc` | system bench over the 10 fixed mismatch seeds at tt |
-| `make range` | replica frequency against code at the four corners, into doc/range.rst |
+| `make mc` | system bench over the 10 fixed mismatch seeds at tt; `make mc MC_CORNER=ss_hot SAMPLES=30` for a longer record |
+| `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
+| `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
+| `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |
+| `make picture` | doc/mt_core.png from the layout |
+| `make range` | replica frequency and amplitude against code at the four corners, into doc/range.rst |
 | `make ratio` | regulated replica frequency against the section-1 centre, into doc/ratio.rst |
-| `make check` | build, unit tests, `signoff run`, pending list |
+| `make check` | build, unit tests, `signoff run` of both configurations, pending list |
+
+Crossed corners and the one-die check of the mismatch samples run outside CI
+from benches/review.toml with `signoff sim`; doc/crossed_corners.rst records
+them.
 
 ## Tools
 
@@ -86,7 +109,8 @@ judges nothing itself that signoff checks. The last line of `signoff run` is
 its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item stands in [signoff/pending](signoff/pending) with its reason.
 It also needs ngspice 45 (with d_cosim and the ivlng library), xschem, Icarus
-Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for
+the picture) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
 Python packages of [requirements.txt](requirements.txt) in a venv and runs
 `make check`.
 
@@ -96,8 +120,9 @@ Python packages of [requirements.txt](requirements.txt) in a venv and runs
 |---|---|
 | cells/ | xschem leaf schematics and symbols: mt_gm, mt_dac, mt_peak, mt_erramp, mt_comp |
 | spice/ | hand-written levels above them: mt_section, mt_replica, mt_core, murtrack |
+| layout/ | Magic Tcl script of mt_core, its extraction configuration, the netlist reduction, the picture script |
 | rtl/ | mt_cal, the calibration logic |
-| benches/ | the system command bench, startup and cmfb decks, measurement code, review runs |
-| signoff/ | configuration, the copied locked limits, pending list |
+| benches/ | system and core command benches, startup and cmfb decks, measurement code, review runs |
+| signoff/ | configurations of the filter and the drawn core, the copied locked limits, pending list |
 | tests/ | unit tests of the measurement code, cases/, faults/ |
-| doc/ | design review, design notes, review-run records |
+| doc/ | design review, design notes, review-run records, layout picture |

@@ -1,0 +1,92 @@
+.. ---------------------------------------------------------------------------
+.. crossed_corners.rst  filter, replica and CM loop at crossed corners
+.. ---------------------------------------------------------------------------
+
+=========================
+murtrack crossed corners
+=========================
+
+The locked corners pair slow transistors with a low supply and worst-case
+passives, and fast ones with a high supply and best-case passives. The eight
+cases below cross those pairings inside the ranges of the specification. They
+are run outside CI, from benches/review.toml, which adds them as corners to
+the sign-off configuration of the filter. Each case runs the shortest bench
+of each block once: the system bench for the whole filter (calibration
+transient, then AC, noise and supply runs) and the startup and cmfb decks.
+
+1 Cases
+=======
+
+The cases are listed below. IREF stays at the value of the locked corner of
+the same process unless the case crosses it.
+
+============== ======= ====== ======= =========== =======
+case           process supply temp    res and cap IREF
+============== ======= ====== ======= =========== =======
+ff_hot_low     ff      1.08 V 85 C    bcs         11 uA
+ss_cold_high   ss      1.32 V -20 C   wcs         9 uA
+sf             sf      1.2 V  27 C    typical     10 uA
+fs             fs      1.2 V  27 C    typical     10 uA
+ss_hot_bcs     ss      1.08 V 85 C    bcs         9 uA
+ff_cold_wcs    ff      1.32 V -20 C   wcs         11 uA
+ff_cold_iref9  ff      1.32 V -20 C   bcs         9 uA
+ss_hot_iref11  ss      1.08 V 85 C    wcs         11 uA
+============== ======= ====== ======= =========== =======
+
+2 Commands
+==========
+
+The figures come from two runs of the design of commit b6d092a. The system
+bench, with the extracted core, was run by::
+
+    signoff sim benches/review.toml system --samples 0 -j 8 --out build/signoff/crossed_system \
+        --corner ff_hot_low,ss_cold_high,sf,fs,ss_hot_bcs,ff_cold_wcs,ff_cold_iref9,ss_hot_iref11
+
+and the startup and cmfb decks, on schematics, by the same command with
+``system startup cmfb`` and ``--out build/signoff/crossed``. In that second run
+the system bench timed out at 60 minutes, because it ran at low priority
+beside the clean-clone check; its figures come from the first run.
+
+3 Results
+=========
+
+The table gives the figures of each case. The limits are those of the
+locked rows.
+
+============== ==== ======= ====== ===== ===== ======= ======= ======= ===== ========= =====
+case           code fc      bw     gain  image noise   cal     tail    start overshoot PM
+                    MHz     MHz    dB    dB    nV/rtHz us      mV      us    %         deg
+============== ==== ======= ====== ===== ===== ======= ======= ======= ===== ========= =====
+ff_hot_low     18   2.008   1.100  5.40  27.2  50.6    40.3    15.9    2.70  14.7      143.7
+ss_cold_high   26   1.995   0.983  7.14  26.9  37.9    42.4    -4.0    1.29  11.2      120.3
+sf             22   2.008   1.035  6.36  28.2  44.0    41.9    50.8    1.41  16.4      131.1
+fs             21   2.006   1.047  6.18  28.0  43.5    41.5    32.3    1.70  15.3      132.1
+ss_hot_bcs     28   2.016   1.084  5.73  27.4  50.9    43.2    51.8    4.43  144       140.8
+ff_cold_wcs    17   2.003   1.014  6.62  28.5  38.1    40.5    31.1    1.23  16.9      124.0
+ff_cold_iref9  11   2.004   1.060  6.09  27.8  39.6    40.4    26.5    1.91  23.1      128.9
+ss_hot_iref11  43   1.991   1.093  5.06  27.2  51.8    42.4    33.1    2.16  785653    136.8
+============== ==== ======= ====== ===== ===== ======= ======= ======= ===== ========= =====
+
+Every case calibrates without CAL_ERR, with the centre at 1.991 to 2.016
+MHz, and meets the locked rows of the system bench and the phase margin of
+the CM loop. Two project rows fail. At ss_cold_high one filter tail sits
+4 mV out of saturation (tail_saturation, at least 0 mV): with 1.32 V at
+-20 C the output common mode and VCM no longer leave the margin that they
+leave at 1.08 V, and the gain reaches 7.14 dB. Three cases fail the startup
+bench's amplitude_loop_overshoot row (at most 20 %), which the locked
+corners miss as well (signoff/pending):
+
+- ss_hot_iref11: with 11 uA at ss_hot the replica stops after the steps to
+  codes 52, 60 and 63 (0.001 mV left at 60) and starts again at the step
+  to 20, so the figure is the ratio of the level before the step to the
+  residue. The search at this case ends at code 43 and passes no code above
+  48, so the calibration holds, but the trim range does not cover the top
+  of the DAC range here.
+- ss_hot_bcs: the replica holds 10.7 and 8.6 mV at codes 60 and 63, and
+  the envelope rises by 144 % of its final level after the steps.
+- ff_cold_iref9: 23.1 % after the step from 20 to 4, as at ff_cold.
+
+None of these failures is mended yet, so no case stands as a row of the
+configuration. The overshoot cases share the causes of design note 16: a
+trim range and an integrator that do not follow the replica's need at the
+top of the range at 85 C.

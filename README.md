@@ -73,7 +73,11 @@ rejection 57.5 dB at worst (limit 30 dB). The drawn core is 460.8 um by
 match; doc/mt_core.png shows it. The image rejection at ss_hot misses the
 27 dB stretch row, which gates nothing. The amplitude-loop overshoot misses
 its limit at ss_hot and ff_cold and stands in the pending list with its best
-figures, as does every part not built yet (model, logic bench, flow).
+figures, as does every part not built yet (model, logic bench, flow). The
+crossed corners of doc/crossed_corners.rst all calibrate within 1.991 to
+2.016 MHz; their misses (a tail 4 mV out of saturation at ss, -20 C and
+1.32 V, and the amplitude loop at three cases) are listed there and in the
+pending list.
 
 ## Commands
 

@@ -8,7 +8,7 @@ murtrack design notes
 
 Each note below records one failure met while the design was built, its
 cause and its fix. Notes 1 to 9 come from the first cut on schematics, with
-the development decks that preceded the committed benches. Notes 10 to 17
+the development decks that preceded the committed benches. Notes 10 to 19
 come from the drawn core and the repairs of the calibration; their figures
 are schematic unless a note names the extracted core.
 
@@ -228,3 +228,23 @@ from 23.7 to 28.8 mV within 0.2 us, before the loop can act, and it settles
 again within 0.5 us; the counter waits two periods after every step, so the
 search does not see it. An integrator released at KICK rather than at OSC_EN,
 which could then be faster, is the next change to try.
+
+18 Extraction refused by its own configuration
+==============================================
+
+The first clean-clone build stopped at ``signoff extract signoff/mt_core.toml
+mt_core``: once that configuration named the reduced netlist as the core's
+extraction, signoff looked for that file before writing Magic's netlist, from
+which the file is made. Magic's extraction now runs through
+layout/extract.toml, which lists the core with its layout and LVS view only,
+and both sign-off configurations name the reduced netlist that the build
+writes from it.
+
+19 System run timed out at ss_cold
+==================================
+
+A development run of the system bench at ss_cold on the extracted core
+stopped at the bench's limit of 30 minutes, in its AC stage, while other
+simulations loaded the machine; the clean-clone run later took 25.1 minutes
+there. The bench's limit is now 60 minutes, so a loaded CI machine does not
+void the corner. No corner, sample or row was dropped.

@@ -100,11 +100,18 @@ typ: all
 corners: all
 	$(SIGNOFF) sim $(CONFIG) system startup cmfb --corner $(CORNERS) --samples 0
 
-# make mc MC_CORNER=ss_hot SAMPLES=30 for the longer record
+# make mc MC_CORNER=ss_hot SAMPLES=30 writes the longer record doc/mc_ss_hot.rst;
+# JOBS limits the cores, the run folder is build/signoff/mc_CORNER. A sample
+# that misses a row stays in the record as a listed miss.
 MC_CORNER ?= tt
 SAMPLES   ?= 10
+JOBS      ?= 8
 mc: all
-	$(SIGNOFF) sim $(CONFIG) system --corner $(MC_CORNER) --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) system --corner $(MC_CORNER) --samples $(SAMPLES) \
+	    -j $(JOBS) --out $(BUILD)/signoff/mc_$(MC_CORNER) \
+	    || echo "mc: signoff sim exited non-zero; the record lists each miss"
+	$(PYTHON) benches/mc_record.py $(BUILD)/signoff/mc_$(MC_CORNER) $(MC_CORNER) > $(BUILD)/mc_$(MC_CORNER).rst
+	mv $(BUILD)/mc_$(MC_CORNER).rst doc/mc_$(MC_CORNER).rst
 
 range: all
 	$(PYTHON) benches/range.py

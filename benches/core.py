@@ -61,16 +61,7 @@ CLNQ OUTN_Q 0 20f
 
 def replica_analysis():
     """Quadrature currents into the replica's nodes through 1 Mohm."""
-    return """
-VRPI SRPI VCM dc 0 ac 1 0
-VRNI SRNI VCM dc 0 ac 1 180
-VRPQ SRPQ VCM dc 0 ac 1 -90
-VRNQ SRNQ VCM dc 0 ac 1 90
-RRPI SRPI RP_I 1meg
-RRNI SRNI RN_I 1meg
-RRPQ SRPQ RP_Q 1meg
-RRNQ SRNQ RN_Q 1meg
-RIPI INP_I VCM 1k
+    return system.quadrature_sources(("RP_I", "RN_I", "RP_Q", "RN_Q"), 1, "1meg", "R") + """RIPI INP_I VCM 1k
 RINI INN_I VCM 1k
 RIPQ INP_Q VCM 1k
 RINQ INN_Q VCM 1k
@@ -91,7 +82,7 @@ wrdata section.dat v(OUTP_I)-v(OUTN_I)
 
 
 def resonance(folder, bias):
-    system.ngspice(folder, "replica", deck("* mt_core replica resonance", bias, replica_analysis()))
+    system.ngspice(folder, "replica", deck("* mt_core replica resonance", bias, replica_analysis()), small_signal=True)
     freq, (response,) = measure.read_complex(folder / "replica.dat", 1)
     return measure.centre_and_bandwidth(freq, response)[0]
 
@@ -118,7 +109,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     target = target_frequency()
     bias, replica = search(folder, float(os.environ["SIGNOFF_IREF"]), target)
-    system.ngspice(folder, "section", deck("* mt_core section-1 response", bias, section_analysis()))
+    system.ngspice(folder, "section", deck("* mt_core section-1 response", bias, section_analysis()), small_signal=True)
     freq, (response,) = measure.read_complex(folder / "section.dat", 1)
     centre, bandwidth = measure.centre_and_bandwidth(freq, response)
     measure.print_figures({

@@ -235,6 +235,15 @@ def failure_lines(output):
             if line.lower().startswith(("error", "fatal")) or any(sign in line.lower() for sign in signs)]
 
 
+def unsolved_op_lines(output):
+    """Lines of an ngspice log that show an operating point left unsolved.
+
+    When gmin and source stepping fail, ngspice settles a pseudo-transient
+    ('transient op') and goes on from its end state, which need not be a DC
+    solution; a small-signal run about that state is void."""
+    return [line for line in output.splitlines() if "transient op started" in line.lower()]
+
+
 def run_script(main, what):
     """Run a bench script's main; any missing or unreadable result exits 1."""
     try:

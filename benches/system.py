@@ -102,18 +102,19 @@ RINQ INN_Q VCM 1k
 """
 
 
+def quadrature_sources(nodes, amplitude, resistance, tag=""):
+    """AC sources about VCM into nodes (P_I, N_I, P_Q, N_Q) through a resistance:
+    Q lags I by 90 degrees for a positive frequency. Sources are V{tag}SPI and
+    so on, so that the image run can turn VSPQ and VSNQ."""
+    phases = (("PI", 0), ("NI", 180), ("PQ", -90), ("NQ", 90))
+    sources = [f"V{tag}S{name} {tag}S{name} VCM dc 0 ac {amplitude} {phase}" for name, phase in phases]
+    wires = [f"R{tag}I{name} {tag}S{name} {node} {resistance}" for (name, _), node in zip(phases, nodes)]
+    return "\n" + "\n".join(sources + wires) + "\n"
+
+
 def quadrature_inputs():
-    """Q lags I by 90 degrees for a positive frequency; the image run turns Q to +90."""
-    return """
-VSPI SPI VCM dc 0 ac 0.5 0
-VSNI SNI VCM dc 0 ac 0.5 180
-VSPQ SPQ VCM dc 0 ac 0.5 -90
-VSNQ SNQ VCM dc 0 ac 0.5 90
-RIPI SPI INP_I 1k
-RINI SNI INN_I 1k
-RIPQ SPQ INP_Q 1k
-RINQ SNQ INN_Q 1k
-"""
+    """The filter's inputs; the image run turns Q to +90 degrees."""
+    return quadrature_sources(("INP_I", "INN_I", "INP_Q", "INN_Q"), 0.5, "1k")
 
 
 def frozen_code(code):
@@ -129,13 +130,16 @@ def frozen_code(code):
 # Runs
 # ---------------------------------------------------------------------------
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, small_signal=False):
+    """Run a deck; a small-signal deck also fails on an unsolved operating point."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     bad = measure.failure_lines(done.stdout + done.stderr)
+    if small_signal:
+        bad += measure.unsolved_op_lines(done.stdout + done.stderr)
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed in {name}: {bad[:2] or done.returncode}; see {log}")
     return log
@@ -275,6 +279,13 @@ def tail_margin(path):
     return float(np.min(margins) * 1e3)
 
 
+# The small-signal runs rest on an operating point that must be solved: at
+# reltol 1e-4 Newton, gmin and source stepping all failed at ss_cold and the
+# run went on from a pseudo-transient state (design note 20). The linear
+# analyses themselves do not use reltol.
+OP_TOLERANCE = "option reltol=1e-3"
+
+
 def frequency_runs(folder, code):
     frozen = frozen_code(code)
     common = "VDDS VDD 0 {vdd}\n" + DUT + frozen
@@ -284,6 +295,7 @@ def frequency_runs(folder, code):
     text = head("* murtrack response at the calibrated code") + common + quadrature_inputs() + f"""
 .control
 set num_threads=1
+{OP_TOLERANCE}
 op
 print {margins} > margins.txt
 {sweep}
@@ -295,10 +307,11 @@ wrdata image.dat {outputs}
 .endc
 .end
 """
-    ngspice(folder, "ac", text)
+    ngspice(folder, "ac", text, small_signal=True)
     supply = head("* murtrack supply rejection") + "VDDS VDD 0 dc {vdd} ac 1\n" + DUT + frozen + QUIET_INPUTS + f"""
 .control
 set num_threads=1
+{OP_TOLERANCE}
 noise v(OUTP_I,OUTN_I) VDDS lin 3 1.99meg 2.01meg
 setplot noise1
 wrdata noise.dat onoise_spectrum
@@ -307,7 +320,7 @@ wrdata supply.dat {outputs}
 .endc
 .end
 """
-    ngspice(folder, "supply", supply)
+    ngspice(folder, "supply", supply, small_signal=True)
 
     freq, (wanted_i, wanted_q) = measure.read_complex(folder / "wanted.dat", 2)
     image_freq, (image_i, image_q) = measure.read_complex(folder / "image.dat", 2)

@@ -69,10 +69,10 @@ ss_hot_iref11  43   1.991   1.093  5.06  27.2  51.8    42.4    33.1    2.16  785
 
 Every case calibrates without CAL_ERR, with the centre at 1.991 to 2.016
 MHz, and meets the locked rows of the system bench and the phase margin of
-the CM loop. Two project rows fail. At ss_cold_high one filter tail sits
-4 mV out of saturation (tail_saturation, at least 0 mV): with 1.32 V at
--20 C the output common mode and VCM no longer leave the margin that they
-leave at 1.08 V, and the gain reaches 7.14 dB. Three cases fail the startup
+the CM loop; the gain of 7.14 dB at ss_cold_high lies above the typical
+row's 7 dB, which holds at tt alone, and inside the 7.5 dB of every corner.
+Two project rows failed. At ss_cold_high one filter tail sat 4 mV out of
+saturation (tail_saturation, at least 0 mV). Three cases fail the startup
 bench's amplitude_loop_overshoot row (at most 20 %), which the locked
 corners miss as well (signoff/pending):
 
@@ -86,7 +86,45 @@ corners miss as well (signoff/pending):
   the envelope rises by 144 % of its final level after the steps.
 - ff_cold_iref9: 23.1 % after the step from 20 to 4, as at ff_cold.
 
-None of these failures is mended yet, so no case stands as a row of the
-configuration. The overshoot cases share the causes of design note 16: a
-trim range and an integrator that do not follow the replica's need at the
-top of the range at 85 C.
+4 Mended: ss_cold_high
+======================
+
+The tail margin of -4 mV at ss_cold_high was not a property of the circuit:
+the operating point of the AC, noise and supply runs had not been solved,
+and ngspice had gone on from a pseudo-transient state in which section 1's
+I and Q nodes sat 320 mV apart in common mode (design note 20). The locked
+corner ss_cold had run the same way. The replica now has power-down clamps
+on its outputs, the small-signal runs solve their operating point, and the
+system bench fails when one does not. The system bench was run again on
+that design, with the extracted core, by::
+
+    signoff sim benches/review.toml system --samples 0 --corner ss_cold_high \
+        --out build/signoff/crossed_ssch
+
+============== ==== ======= ====== ===== ===== ======= ======= ======= =====
+case           code fc      bw     gain  image noise   cal     tail    start
+                    MHz     MHz    dB    dB    nV/rtHz us      mV      us
+============== ==== ======= ====== ===== ===== ======= ======= ======= =====
+ss_cold_high   26   1.999   0.983  7.08  29.0  38.6    42.4    69.9    1.50
+============== ==== ======= ====== ===== ===== ======= ======= ======= =====
+
+The case meets every row of the system bench that holds at every corner,
+with 69.9 mV of tail margin. It stands as the project row
+tail_saturation_high_supply of the filter's configuration: the locked
+corner ss_cold run at 1.32 V, which is the case exactly (ss, -20 C, res and
+cap wcs, 9 uA). A run of the locked corner ss_cold on the same design
+(signoff sim signoff/murtrack.toml system --corner ss_cold) gives a tail
+margin of 68.3 mV, against 68.1 mV before.
+
+The other seven cases were not run again after the clamps were added; their
+figures above come from commit b6d092a. The clamps act only while OSC_EN is
+low, and at those cases the operating points had been solved.
+
+5 Open
+======
+
+The three overshoot cases are not mended, so none of them stands as a row
+of the configuration. They share the causes of design note 16: a trim range
+and an integrator that do not follow the replica's need at the top of the
+range at 85 C. amplitude_loop_overshoot stays in signoff/pending at the
+locked corners, after three recorded attempts.

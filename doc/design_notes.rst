@@ -8,9 +8,9 @@ murtrack design notes
 
 Each note below records one failure met while the design was built, its
 cause and its fix. Notes 1 to 9 come from the first cut on schematics, with
-the development decks that preceded the committed benches. Notes 10 to 19
-come from the drawn core and the repairs of the calibration; their figures
-are schematic unless a note names the extracted core.
+the development decks that preceded the committed benches. Notes 10 to 20
+come from the drawn core, the repairs of the calibration and the crossed
+corners; their figures are schematic unless a note names the extracted core.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -248,3 +248,28 @@ stopped at the bench's limit of 30 minutes, in its AC stage, while other
 simulations loaded the machine; the clean-clone run later took 25.1 minutes
 there. The bench's limit is now 60 minutes, so a loaded CI machine does not
 void the corner. No corner, sample or row was dropped.
+
+20 Operating point of the filter unsolved at -20 C
+==================================================
+
+With OSC_EN low the replica's tails are off, and its outputs, supply diodes
+and common-mode nodes were set by leakage alone. At -20 C the operating point
+of the whole filter at reltol 1e-4 failed in Newton, gmin and source
+stepping, and ngspice went on from a pseudo-transient end state ("Transient
+op started" in the log), which need not be a DC solution. The AC, noise and
+supply runs of the system bench were linearised about that state at ss_cold
+and at the crossed case ss_cold_high; at the latter it left section 1's I
+and Q nodes 320 mV apart in common mode, and the crossed-corner record's
+tail margin of -4 mV came from it. Small development decks, not
+committed, showed the powered-down replica alone failing the same way, and
+converging once its outputs were held.
+
+Fix: four power-down clamps (XCL1 to XCL4, 0.5 um by 0.5 um) hold the
+replica's outputs at VSS while OSC_EN is low, so that the off state is
+defined and the replica starts from rest at each enable; they are drawn in
+the replica's extra NMOS row. The small-signal decks solve their operating
+point at reltol 1e-3, as the calibration transient runs, and the system and
+core benches now fail when such a deck falls back to a transient operating
+point. With both, the operating point at ss_cold_high converges by gmin
+stepping, section 1 sits symmetric, and the least tail margin is 69.9 mV
+(extracted core, signoff sim of benches/review.toml).

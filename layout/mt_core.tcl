@@ -593,7 +593,7 @@ proc section {unit} {
 }
 
 # ---------------------------------------------------------------------------
-# Replica extras: bias gate, negative conductance, supplies and kick
+# Replica extras: bias gate, negative conductance, supplies, kick, clamps
 # ---------------------------------------------------------------------------
 # Everything of spice/mt_replica.spice outside its section XR, redrawn here
 # when the replica's netlist changes: the nets of XR's section ports, then
@@ -635,6 +635,10 @@ proc replica_extras {} {
             {XGN   0.13 4    1 VBN     OSC_EN  VBNR  VSS}
             {XOFF  0.13 1    1 VBNR    OSC_ENB VSS   VSS}
             {XK1   0.13 1    1 RN_I    KICK    KS    VSS}
+            {XCL1  0.5  0.5  1 RP_I    OSC_ENB VSS   VSS}
+            {XCL3  0.5  0.5  1 RP_Q    OSC_ENB VSS   VSS}
+            {XCL4  0.5  0.5  1 RN_Q    OSC_ENB VSS   VSS}
+            {XCL2  0.5  0.5  1 RN_I    OSC_ENB VSS   VSS}
             {dummy 0.5  2    1 VSS     VSS     VSS   VSS}
         }
         res xr {

@@ -112,6 +112,18 @@ XK1  RN_I    KICK    KS   VSS sg13_lv_nmos w=1u    l=0.13u ng=1  m=1
 * about 0.3 It
 XK2  KS      VBNR    VSS  VSS sg13_lv_nmos w=3u    l=1u    ng=1  m=1
 
+* ---------------------------------------------------------------------------
+* Power-down clamps
+* ---------------------------------------------------------------------------
+* With VBNR at VSS every replica node is set by leakage alone, and at -20 C
+* no operating point of the filter converges. The clamps hold the replica's
+* outputs at VSS while OSC_EN is low; the replica then starts from rest.
+* 0.5 um long for little leakage while the replica runs; about 1 fF a node
+XCL1 RP_I    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
+XCL2 RN_I    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
+XCL3 RP_Q    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
+XCL4 RN_Q    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
+
 * wire loads
 Cw_vbnr  VBNR    VSS 20f
 Cw_oscb  OSC_ENB VSS 2f

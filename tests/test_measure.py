@@ -210,3 +210,12 @@ def test_failure_lines_of_an_ngspice_log():
     log = "Doing analysis\nError: no such vector v(en)\nWarning: harmless\ntran simulation(s) aborted\ndone"
     assert measure.failure_lines(log) == ["Error: no such vector v(en)", "tran simulation(s) aborted"]
     assert measure.failure_lines("Doing analysis\nNo. of Data Rows : 12\n") == []
+
+
+def test_unsolved_operating_point_of_an_ngspice_log():
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+    assert measure.unsolved_op_lines(log) == ["Note: Transient op started"]
+    solved = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert measure.unsolved_op_lines(solved) == []
+    assert measure.failure_lines(log) == []

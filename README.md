@@ -7,7 +7,7 @@ at -2.0 MHz, from a 1.08 to 1.32 V supply over -20 to 85 C. At enable a replica
 quadrature oscillator, a copy of the filter section closed on itself, is counted
 against a 32 MHz reference, and a successive-approximation search sets the one
 6-bit DAC current I_t that biases every transconductor. The replica is then
-powered down and the code is held.
+powered down, its outputs clamped to VSS, and the code is held.
 
 The filter follows the complex section of *A 65 mW, 0.4-2.3 GHz Bandpass Filter
 for Satellite Receivers* (section Circuit implementation): the centre is
@@ -93,7 +93,7 @@ pending list.
 |---|---|
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
-| `make mc` | system bench over the 10 fixed mismatch seeds at tt; `make mc MC_CORNER=ss_hot SAMPLES=30` for a longer record |
+| `make mc` | system bench over the 10 fixed mismatch seeds at tt, recorded in doc/mc_tt.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` writes the longer record doc/mc_ss_hot.rst |
 | `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
 | `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
 | `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |

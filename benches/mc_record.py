@@ -69,12 +69,13 @@ def inside(fc_mhz):
 
 
 def summary(samples):
-    """Counts over (number, figures or None): inside the window, CAL_ERR,
-    no result; and the lowest and highest centre."""
+    """Counts over (number, figures or None): inside the window without
+    CAL_ERR, inside, CAL_ERR, no result; and the lowest and highest centre."""
     results = [figures for _, figures in samples if figures is not None]
     centres = [figures["fc_mhz"] for figures in results]
     return {
         "samples": len(samples),
+        "good": sum(inside(figures["fc_mhz"]) and figures["cal_err"] <= 0 for figures in results),
         "inside": sum(inside(fc) for fc in centres),
         "cal_err": sum(figures["cal_err"] > 0 for figures in results),
         "no_result": len(samples) - len(results),
@@ -117,8 +118,10 @@ without section 2) and is then measured on the whole filter with the drawn
 core extracted, as in the sign-off run. The window is the centre frequency
 row's, {CENTRE_MHZ:g} MHz +-{100 * WINDOW:g} %.
 
-{counts['inside']} of {counts['samples']} samples end inside the window, {counts['cal_err']} with CAL_ERR
-and {counts['no_result']} without figures.{spread}
+{counts['good']} of {counts['samples']} samples calibrate inside the window without CAL_ERR.
+{counts['inside']} end with the centre inside the window, {counts['cal_err']} end with CAL_ERR and
+{counts['no_result']} left no figures; a CAL_ERR, a centre outside the window or a run
+without figures is a listed miss.{spread}
 
 {rule}
 sample code fc      CAL_ERR result

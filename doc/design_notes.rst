@@ -273,3 +273,26 @@ core benches now fail when such a deck falls back to a transient operating
 point. With both, the operating point at ss_cold_high converges by gmin
 stepping, section 1 sits symmetric, and the least tail margin is 69.9 mV
 (extracted core, signoff sim of benches/review.toml).
+
+21 Calibration errors of mismatch samples at ss_hot
+===================================================
+
+The 30-seed record at ss_hot (doc/mc_ss_hot.rst, extracted core) ends with
+CAL_ERR in 7 samples, all with the centre inside 2.0 MHz +-5 % (1.991 to
+2.081 MHz). The transients of those samples show the cause: the replica
+stops oscillating after an up-step of the search. In samples 15, 16, 17, 18
+and 23 it stops within 0 to 4 us of the step from 48 to 56 and the watchdog
+ends the search at code 56 (48 in sample 17); in sample 13 it stops for
+7.7 us at 56, starts again and stops at 60; in sample 7 it stops for 7.0 us
+at 60 and for good at 62. The nominal ss_hot die calibrates at 56 without
+CAL_ERR. These are the codes at which doc/range.rst shows the replica
+without a held amplitude from a cold start at ss_hot (13 mV at 48, 0.4 mV
+at 56, none at 63), the shortfall of design note 16, which found VBB at its
+top at code 63: at 85 C and 1.08 V the loss at the top of the DAC range
+outgrows the negative conductance that the fixed and steered pairs reach,
+and a sample's mismatch tips it over. The calibration transients do not save
+VBB, so this record does not show the trim at its top in each sample. The
+fix, more steered range at the top without a fixed part above the need at
+ff_cold, belongs to the amplitude loop, whose limit stays pending after the
+three attempts of note 16; the record stays as it is, with its misses, until
+the loop is redesigned.

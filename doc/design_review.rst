@@ -186,7 +186,10 @@ committed bench on this design in the work tree, before the clean-clone run.
        clean-clone run on the extracted core: codes 20 to 22, centre 1.944
        to 2.029 MHz, no CAL_ERR.
        The 30-seed record at ss_hot (``make mc MC_CORNER=ss_hot
-       SAMPLES=30``) has not been made yet.
+       SAMPLES=30``, doc/mc_ss_hot.rst, extracted core): all 30 centres
+       inside 1.991 to 2.081 MHz, 7 samples with CAL_ERR, where the
+       replica stops after an up-step at codes 56 to 62 (design note 21);
+       open.
    * - F2
      - serious
      - At ss_hot the trim topped out at code 60 and the replica held

@@ -93,7 +93,7 @@ pending list.
 |---|---|
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
-| `make mc` | system bench over the 10 fixed mismatch seeds at tt, recorded in doc/mc_tt.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` writes the longer record doc/mc_ss_hot.rst |
+| `make mc` | system bench over fixed mismatch seeds (10 at tt by default) and its record doc/mc_CORNER.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` wrote doc/mc_ss_hot.rst |
 | `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
 | `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
 | `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |

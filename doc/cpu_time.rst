@@ -7,20 +7,23 @@ murtrack sign-off run time
 ==========================
 
 The times below come from the clean-clone run of ``.ci/run`` on commit
-b6d092a (``make check``, both configurations, 8 cores). Other simulations
-of the design at low priority shared the machine during that run, so the
-figures are upper bounds. The minutes of each run are the span of the file
-times in its run folder under build/signoff/; the seconds of each check are
-those of the sign-off report (report.json).
+2f12ed8 (``make check``, both configurations, 8 cores). A system-bench run
+of seven crossed corners (three jobs at low priority) shared the machine
+during that run, so the figures are upper bounds. The minutes of each run
+are the span of the file times in its run folder under build/signoff/,
+links left out; the seconds of each check are those of the sign-off report
+(report.json).
 
 1 Whole check
 =============
 
-``.ci/run`` took 35.5 minutes of wall time and 231 CPU-minutes, against the
-30 minutes that the plan aims at. signoff's report gives 30 s for DRC, LVS and
-extraction of mt_core, 30 s for its core bench at four corners and 15 s for
-its layout fault; for murtrack, 1,984 s for the rows and 73 s for the planted
-circuit fault.
+``.ci/run`` took 54.7 minutes of wall time and 258 CPU-minutes, against the
+30 minutes that the plan aims at. signoff's report gives 26 s for DRC, LVS and
+extraction of mt_core, 23 s for its core bench at four corners and 15 s for
+its layout fault; for murtrack, 3,091 s for the rows and 113 s for the
+planted circuit fault. The commit before, b6d092a, took 35.5 minutes and 231
+CPU-minutes; this run adds the row tail_saturation_high_supply, one more
+system run at ss_cold and 1.32 V.
 
 2 Bench runs
 ============
@@ -30,19 +33,20 @@ The table lists the minutes of each run of the murtrack configuration.
 ============================== =========
 run                            minutes
 ============================== =========
-system tt                      20.5
-system ss_cold                 25.1
-system ss_hot                  18.4
-system ff_cold                 19.9
-system, 10 samples at tt       11.1 to 13.6 each, 124.7 in all
-startup, four corners          3.8 to 6.4 each, 20.5 in all
+system tt                      22.3
+system ss_cold                 26.4
+system ss_hot                  21.3
+system ff_cold                 24.5
+system ss_cold at 1.32 V       22.3
+system, 10 samples at tt       12.0 to 17.7 each, 140.6 in all
+startup, four corners          3.3 to 6.1 each, 18.6 in all
 cmfb, four corners             0.1 each
-core (mt_core), four corners   0.2 to 0.4 each
+core (mt_core), four corners   0.2 to 0.3 each
 ============================== =========
 
 Against the estimate of section 4 of the plan, the four system corners on the
-extracted core took 84 CPU-minutes (estimate 60 to 70) and the ten samples
-125 (estimate 110 to 130). The model, logic and flow benches and their
+extracted core took 95 CPU-minutes (estimate 60 to 70) and the ten samples
+141 (estimate 110 to 130). The model, logic and flow benches and their
 faults are not built yet, so their share of the estimate is not spent.
 
 3 Extraction

@@ -96,29 +96,43 @@ I and Q nodes sat 320 mV apart in common mode (design note 20). The locked
 corner ss_cold had run the same way. The replica now has power-down clamps
 on its outputs, the small-signal runs solve their operating point, and the
 system bench fails when one does not. The system bench was run again on
-that design, with the extracted core, by::
+that design (commit 12b31e5, the circuit of 2f12ed8), with the extracted
+core, by::
 
     signoff sim benches/review.toml system --samples 0 --corner ss_cold_high \
         --out build/signoff/crossed_ssch
+    signoff sim benches/review.toml system --samples 0 -j 3 --out build/signoff/crossed_system2 \
+        --corner ff_hot_low,sf,fs,ss_hot_bcs,ff_cold_wcs,ff_cold_iref9,ss_hot_iref11
 
-============== ==== ======= ====== ===== ===== ======= ======= ======= =====
-case           code fc      bw     gain  image noise   cal     tail    start
-                    MHz     MHz    dB    dB    nV/rtHz us      mV      us
-============== ==== ======= ====== ===== ===== ======= ======= ======= =====
-ss_cold_high   26   1.999   0.983  7.08  29.0  38.6    42.4    69.9    1.50
-============== ==== ======= ====== ===== ===== ======= ======= ======= =====
+Because the configuration now holds the row tail_saturation_high_supply,
+whose runs are at 1.32 V, the second command also ran each case at 1.32 V;
+those runs are not part of this record and were stopped once the seven
+cases had their figures. The startup and cmfb decks were not run again, so
+the start-up, overshoot and phase-margin figures of section 3 stand.
 
-The case meets every row of the system bench that holds at every corner,
-with 69.9 mV of tail margin. It stands as the project row
-tail_saturation_high_supply of the filter's configuration: the locked
-corner ss_cold run at 1.32 V, which is the case exactly (ss, -20 C, res and
-cap wcs, 9 uA). A run of the locked corner ss_cold on the same design
-(signoff sim signoff/murtrack.toml system --corner ss_cold) gives a tail
-margin of 68.3 mV, against 68.1 mV before.
+============== ==== ======= ====== ===== ===== ======= ======= =======
+case           code fc      bw     gain  image noise   cal     tail
+                    MHz     MHz    dB    dB    nV/rtHz us      mV
+============== ==== ======= ====== ===== ===== ======= ======= =======
+ff_hot_low     18   2.008   1.100  5.40  27.2  50.6    40.3    15.8
+ss_cold_high   26   1.999   0.983  7.08  29.0  38.6    42.4    69.9
+sf             22   2.008   1.035  6.36  28.2  44.0    41.9    50.8
+fs             21   2.006   1.047  6.18  28.0  43.5    41.5    32.3
+ss_hot_bcs     28   2.016   1.084  5.73  27.4  50.9    43.2    51.8
+ff_cold_wcs    17   2.003   1.014  6.62  28.5  38.1    40.5    31.1
+ff_cold_iref9  11   2.004   1.060  6.09  27.8  39.6    40.4    26.5
+ss_hot_iref11  44   2.007   1.109  4.93  27.0  51.9    42.4    32.2
+============== ==== ======= ====== ===== ===== ======= ======= =======
 
-The other seven cases were not run again after the clamps were added; their
-figures above come from commit b6d092a. The clamps act only while OSC_EN is
-low, and at those cases the operating points had been solved.
+Every case calibrates without CAL_ERR, within 1.999 to 2.016 MHz, and meets
+every row of the system bench that holds at every corner and the project
+row tail_saturation. ss_cold_high, with 69.9 mV of tail margin, stands as
+the project row tail_saturation_high_supply of the filter's configuration:
+the locked corner ss_cold run at 1.32 V, which is the case exactly (ss,
+-20 C, res and cap wcs, 9 uA). A run of the locked corner ss_cold on the
+same design (signoff sim signoff/murtrack.toml system --corner ss_cold)
+gives a tail margin of 68.3 mV, against 68.1 mV before. The other cases
+moved by at most one code and 0.016 MHz from section 3.
 
 5 Open
 ======

@@ -36,7 +36,7 @@ of I_t, so one code sets all three and only the centre is measured.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in a
-clean clone by `.ci/run`, on commit b6d092a (35.5 minutes on 8 cores, with
+clean clone by `.ci/run`, on commit 2f12ed8 (54.7 minutes on 8 cores, with
 other runs sharing the machine; doc/cpu_time.rst). In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
@@ -49,35 +49,38 @@ schematic cells; the netlist of each system run names mt_core as extracted.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Centre frequency (MHz) | 1.9 to 2.1 | extracted core | 2.021 | 2.017 | 2.019 | 2.001 |
-| -3 dB bandwidth (MHz) | 0.8 to 1.25 | extracted core | 1.048 | 1.010 | 1.124 | 1.059 |
-| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.27 | 6.84 | 4.80 | 6.08 |
-| Image rejection (dB) | at least 24 (27 stretch) | extracted core | 28.0 | 28.6 | 26.9 | 27.8 |
-| Input noise at 2 MHz (nV/rtHz) | at most 70 | extracted core | 43.7 | 38.5 | 52.0 | 39.6 |
+| Centre frequency (MHz) | 1.9 to 2.1 | extracted core | 2.021 | 2.017 | 2.007 | 2.001 |
+| -3 dB bandwidth (MHz) | 0.8 to 1.25 | extracted core | 1.048 | 1.010 | 1.110 | 1.059 |
+| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.27 | 6.84 | 4.92 | 6.08 |
+| Image rejection (dB) | at least 24 (27 stretch) | extracted core | 28.0 | 28.6 | 27.0 | 27.8 |
+| Input noise at 2 MHz (nV/rtHz) | at most 70 | extracted core | 43.7 | 38.5 | 51.9 | 39.6 |
 | Calibration time (us) | at most 60 | extracted core | 41.8 | 43.2 | 43.3 | 39.7 |
-| Calibrated code | | extracted core | 22 | 28 | 57 | 7 |
+| Calibrated code | | extracted core | 22 | 28 | 56 | 7 |
 | CAL_ERR | 0 | extracted core | 0 | 0 | 0 | 0 |
-| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.647 | 0.634 | 1.124 | 0.433 |
-| Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.1 | 32.0 | 26.6 |
-| Replica start-up (us) | at most 10 | schematic | 1.61 | 2.62 | 2.64 | 1.30 |
+| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.648 | 0.634 | 1.109 | 0.433 |
+| Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.3 | 32.7 | 26.6 |
+| Replica start-up (us) | at most 10 | schematic | 1.63 | 2.77 | 2.65 | 1.30 |
 | Amplitude-loop overshoot (%) | at most 20 | schematic | 16.7 | 7.9 | 28.9 | 22.2 |
 | CM loop phase margin (deg) | at least 45 | schematic | 131.5 | 128.2 | 135.0 | 130.9 |
-| Section-1 centre, core bench (MHz) | 1.9 to 2.1 | extracted core | 1.966 | 1.968 | 1.971 | 1.960 |
+| Section-1 centre, core bench (MHz) | 1.9 to 2.1 | extracted core | 1.967 | 1.968 | 1.971 | 1.961 |
 
+At ss_cold with the supply at 1.32 V (the row tail_saturation_high_supply, a
+crossed case of doc/crossed_corners.rst) the least tail margin is 69.9 mV.
 Over the 10 fixed mismatch samples at tt, each calibrated on murtrack
 without section 2 and measured on the whole circuit with the same draw, the
-centre lies between 1.944 and 2.029 MHz with codes 20 to 22 and no CAL_ERR,
-the image rejection is 26.9 dB at worst (limit 20 dB) and the supply
-rejection 57.5 dB at worst (limit 30 dB). The drawn core is 460.8 um by
+centre lies between 1.951 and 2.040 MHz with codes 19 to 23 and no CAL_ERR,
+the image rejection is 25.8 dB at worst (limit 20 dB) and the supply
+rejection 55.9 dB at worst (limit 30 dB). The drawn core is 460.8 um by
 380.4 um (0.175 mm2), with no DRC error in the kit's KLayout deck and an LVS
-match; doc/mt_core.png shows it. The image rejection at ss_hot misses the
-27 dB stretch row, which gates nothing. The amplitude-loop overshoot misses
-its limit at ss_hot and ff_cold and stands in the pending list with its best
-figures, as does every part not built yet (model, logic bench, flow). The
-crossed corners of doc/crossed_corners.rst all calibrate within 1.991 to
-2.016 MHz; their misses (a tail 4 mV out of saturation at ss, -20 C and
-1.32 V, and the amplitude loop at three cases) are listed there and in the
-pending list.
+match; doc/mt_core.png shows it. The amplitude-loop overshoot misses its
+limit at ss_hot and ff_cold and stands in the pending list with its best
+figures, as does every part not built yet (model, logic bench, flow).
+
+Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted
+core) has every centre inside 1.991 to 2.081 MHz, but 7 samples end with
+CAL_ERR: the replica stops after an up-step at codes 56 to 62 (design note
+21). Three crossed corners of doc/crossed_corners.rst miss the overshoot
+row. Both stand in the pending list.
 
 ## Commands
 

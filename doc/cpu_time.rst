@@ -23,7 +23,11 @@ extraction of mt_core, 23 s for its core bench at four corners and 15 s for
 its layout fault; for murtrack, 3,091 s for the rows and 113 s for the
 planted circuit fault. The commit before, b6d092a, took 35.5 minutes and 231
 CPU-minutes; this run adds the row tail_saturation_high_supply, one more
-system run at ss_cold and 1.32 V.
+system run at ss_cold and 1.32 V. A second clean-clone run, on commit
+7e2f171 (documents changed only) with nothing else on the machine, took
+54.2 minutes and 283 CPU-minutes with the same figures: signoff started the
+run at ss_cold and 1.32 V last, about 30 minutes in, when the other runs
+were ending, and its 25 minutes set the end of the check.
 
 2 Bench runs
 ============

@@ -270,9 +270,11 @@ defined and the replica starts from rest at each enable; they are drawn in
 the replica's extra NMOS row. The small-signal decks solve their operating
 point at reltol 1e-3, as the calibration transient runs, and the system and
 core benches now fail when such a deck falls back to a transient operating
-point. With both, the operating point at ss_cold_high converges by gmin
-stepping, section 1 sits symmetric, and the least tail margin is 69.9 mV
-(extracted core, signoff sim of benches/review.toml).
+point. In the development decks of the whole filter at ss_cold_high with the
+extracted core, reltol 1e-3 alone let the operating point converge by source
+stepping in 12 s; with the clamps too it converges by gmin stepping in 2 s,
+with section 1 symmetric. The least tail margin is then 69.9 mV (extracted
+core, signoff sim of benches/review.toml).
 
 21 Calibration errors of mismatch samples at ss_hot
 ===================================================

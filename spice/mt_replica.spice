@@ -115,10 +115,12 @@ XK2  KS      VBNR    VSS  VSS sg13_lv_nmos w=3u    l=1u    ng=1  m=1
 * ---------------------------------------------------------------------------
 * Power-down clamps
 * ---------------------------------------------------------------------------
-* With VBNR at VSS every replica node is set by leakage alone, and at -20 C
-* no operating point of the filter converges. The clamps hold the replica's
-* outputs at VSS while OSC_EN is low; the replica then starts from rest.
+* With VBNR at VSS every replica node is set by leakage alone; at -20 C the
+* powered-down replica alone had no operating point that converged. The
+* clamps hold its outputs at VSS while OSC_EN is low, so the off state is
+* defined and the replica starts from rest.
 * 0.5 um long for little leakage while the replica runs; about 1 fF a node
+* by estimate, against 5.8 pF
 XCL1 RP_I    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
 XCL2 RN_I    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1
 XCL3 RP_Q    OSC_ENB VSS  VSS sg13_lv_nmos w=0.5u  l=0.5u  ng=1  m=1

@@ -17,8 +17,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/rtl/mt_cal_cosim.vvp
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all netlists rtl test typ corners mc range ratio check pending clean \
-        layout lvsview extract core picture
+.PHONY: all netlists rtl test typ corners mc model logic range ratio plots check pending clean \
+        layout lvsview extract core picture flow
 
 all: netlists rtl extract
 
@@ -113,11 +113,44 @@ mc: all
 	$(PYTHON) benches/mc_record.py $(BUILD)/signoff/mc_$(MC_CORNER) $(MC_CORNER) > $(BUILD)/mc_$(MC_CORNER).rst
 	mv $(BUILD)/mc_$(MC_CORNER).rst doc/mc_$(MC_CORNER).rst
 
+# the model bench at tt: yield of 1,000 dies, and the model's centre against
+# the transistors' after one replica-side calibration
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(BUILD)/signoff/model_tt
+
+# Icarus bench and reset test of mt_cal; needs no netlist
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
 range: all
 	$(PYTHON) benches/range.py
 
 ratio: all
 	$(PYTHON) benches/ratio.py
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+# The plots of existing run folders; the sources name them for the captions,
+# e.g. make plots SYSTEM_RUN=/elsewhere/spec/system SYSTEM_SOURCE="run of 7e2f171".
+SYSTEM_RUN      ?= $(BUILD)/signoff/murtrack/spec/system
+PASSBAND_RUNS   ?= $(addprefix $(SYSTEM_RUN)/,tt ss_cold ss_hot ff_cold)
+CALIBRATION_RUN ?= $(SYSTEM_RUN)/tt
+MODEL_RUN       ?= $(BUILD)/signoff/murtrack/spec/model/tt
+TREE             = run folders of this tree, plotted at commit $(shell git describe --always --dirty 2>/dev/null)
+SYSTEM_SOURCE   ?= system bench, $(TREE)
+MODEL_SOURCE    ?= model bench, $(TREE)
+plots:
+	$(PYTHON) benches/plots.py passband doc/passband.png $(PASSBAND_RUNS) --source "$(SYSTEM_SOURCE)"
+	$(PYTHON) benches/plots.py calibration doc/calibration.png $(CALIBRATION_RUN) --source "$(SYSTEM_SOURCE)"
+	$(PYTHON) benches/plots.py histogram doc/model_histogram.png $(MODEL_RUN) --source "$(MODEL_SOURCE)"
+
+# ---------------------------------------------------------------------------
+# Calibration logic flow
+# ---------------------------------------------------------------------------
+# OpenROAD flow of mt_cal at the slow and fast corners; NUM_CORES limits it.
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 # ---------------------------------------------------------------------------
 # Test command

@@ -16,8 +16,8 @@ class MeasureError(Exception):
 # Data files
 # ---------------------------------------------------------------------------
 
-def read_columns(path, count):
-    """Rows of a wrdata file with exactly `count` numeric columns."""
+def read_columns(path, count, least=2):
+    """Rows of a wrdata file with exactly `count` numeric columns, at least `least` of them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -32,8 +32,8 @@ def read_columns(path, count):
             rows.append([float(word) for word in words])
         except ValueError:
             raise MeasureError(f"{path}:{number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds fewer than two rows")
+    if len(rows) < least:
+        raise MeasureError(f"{path} holds fewer than {least} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")

@@ -103,6 +103,10 @@ pending list.
 | `make picture` | doc/mt_core.png from the layout |
 | `make range` | replica frequency and amplitude against code at the four corners, into doc/range.rst |
 | `make ratio` | regulated replica frequency against the section-1 centre, into doc/ratio.rst |
+| `make model` | model bench at tt: yield of 1,000 model dies and the model's centre against the transistors' |
+| `make logic` | Icarus bench and reset test of mt_cal |
+| `make flow` | OpenROAD flow of mt_cal at the slow and fast corners, into build/flow |
+| `make plots` | datasheet plots doc/passband.png, doc/calibration.png, doc/model_histogram.png from run folders |
 | `make check` | build, unit tests, `signoff run` of both configurations, pending list |
 
 Crossed corners and the one-die check of the mismatch samples run outside CI
@@ -117,7 +121,8 @@ its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item stands in [signoff/pending](signoff/pending) with its reason.
 It also needs ngspice 45 (with d_cosim and the ivlng library), xschem, Icarus
 Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for
-the picture) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+the picture), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`
+(for mt_cal's flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
 Python packages of [requirements.txt](requirements.txt) in a venv and runs
 `make check`.
 
@@ -129,7 +134,9 @@ Python packages of [requirements.txt](requirements.txt) in a venv and runs
 | spice/ | hand-written levels above them: mt_section, mt_replica, mt_core, murtrack |
 | layout/ | Magic Tcl script of mt_core, its extraction configuration, the netlist reduction, the picture script |
 | rtl/ | mt_cal, the calibration logic |
-| benches/ | system and core command benches, startup and cmfb decks, measurement code, review runs |
+| model/ | the Python model of the filter and its calibration |
+| flow/ | OpenROAD flow script of mt_cal and its constraints |
+| benches/ | system, core, model, logic and flow command benches, startup and cmfb decks, mt_cal's Icarus benches, measurement code, review runs, plots |
 | signoff/ | configurations of the filter and the drawn core, the copied locked limits, pending list |
 | tests/ | unit tests of the measurement code, cases/, faults/ |
-| doc/ | design review, design notes, review-run records, layout picture |
+| doc/ | datasheet, design review, design notes, model record, review-run records, plots |

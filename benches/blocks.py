@@ -131,17 +131,17 @@ def drive_lines(pair, side, on):
 LOAD_PROBES = ("@n.xs2.xi.xmlp.nsg13_lv_pmos[gm]",)
 
 
-def admittance_control(codes, vdd, drives):
+def admittance_control(codes, vdd, drives, deck):
     """Control lines: at each code an op for the load gm, then one AC point
-    for each drive, appended to a file of that drive."""
+    for each drive, appended to a file of the deck and drive."""
     lines = ["set num_threads=1", system.OP_TOLERANCE, "set appendwrite"]
     for code in codes:
         lines += [f"alter @VC{bit}[dc] = {vdd * (code >> bit & 1):g}" for bit in range(6)]
-        lines += ["op", f"print {' '.join(LOAD_PROBES)} > loads_{code}.txt"]
+        lines += ["op", f"print {' '.join(LOAD_PROBES)} > {deck}_loads_{code}.txt"]
         for name in drives:
             pair, side = DRIVES[name]
             lines += drive_lines(pair, side, True)
-            lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata drive_{name}.dat {currents()}"]
+            lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata {deck}_{name}.dat {currents()}"]
             lines += drive_lines(pair, side, False)
     return "\n".join(lines)
 
@@ -150,22 +150,22 @@ def run_admittances(folder, vdd, iref, vbb, codes, drives, name="nodes", header=
     """Currents into each held pair for each drive at each code: a dict of
     drive name to a dict of (pair, node) to an array over the codes, and the
     load gm of each code."""
-    for old in folder.glob("drive_*.dat"):
+    for old in folder.glob(f"{name}_*.dat"):
         old.unlink()
-    text = node_deck(vdd, iref, vbb, header) + f".control\n{admittance_control(codes, vdd, drives)}\n.endc\n.end\n"
+    text = node_deck(vdd, iref, vbb, header) + f".control\n{admittance_control(codes, vdd, drives, name)}\n.endc\n.end\n"
     system.ngspice(folder, name, text, small_signal=True)
     order = [(pair, node) for pair, nodes in PAIRS.items() for node in nodes]
     runs = {}
     for drive in drives:
         # one row a code, all at FREQUENCY: each vector as frequency, real, imaginary
-        data = measure.read_columns(folder / f"drive_{drive}.dat", 3 * len(order), least=1)
+        data = measure.read_columns(folder / f"{name}_{drive}.dat", 3 * len(order), least=1)
         if data.shape[0] != len(codes) or not np.allclose(data[:, 0::3], FREQUENCY):
-            raise measure.MeasureError(f"drive_{drive}.dat does not hold one row at {FREQUENCY:g} Hz for each code")
+            raise measure.MeasureError(f"{name}_{drive}.dat does not hold one row at {FREQUENCY:g} Hz for each code")
         columns = data[:, 1::3] + 1j * data[:, 2::3]
         columns = columns.T
         # current into each node is minus the source's branch current
         runs[drive] = {order[k]: -columns[k] for k in range(len(order))}
-    loads = np.array([read_printed(folder / f"loads_{code}.txt", len(LOAD_PROBES))[0] for code in codes])
+    loads = np.array([read_printed(folder / f"{name}_loads_{code}.txt", len(LOAD_PROBES))[0] for code in codes])
     return runs, loads
 
 

@@ -11,6 +11,7 @@ cause and its fix. Notes 1 to 9 come from the first cut on schematics, with
 the development decks that preceded the committed benches. Notes 10 to 20
 come from the drawn core, the repairs of the calibration and the crossed
 corners; their figures are schematic unless a note names the extracted core.
+Notes 21 to 23 come from the mismatch record at ss_hot and the model.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -298,3 +299,44 @@ fix, more steered range at the top without a fixed part above the need at
 ff_cold, belongs to the amplitude loop, whose limit stays pending after the
 three attempts of note 16; the record stays as it is, with its misses, until
 the loop is redesigned.
+
+22 Model's section centre 1.6 % low at ff_cold
+==============================================
+
+The first block runs of the model held every output pair of murtrack at VCM
+with a voltage source on each side, and read the conductances from the
+currents of those sources. At ff_cold the model's cascade centre at code 7
+came out 1.6 % below the transistors' (1.969 against 2.001 MHz), while it
+agreed within 0.5 % at tt. An operating point of the whole filter showed the
+cause: the common-mode loops hold the outputs 34 mV above VCM at ff_cold
+(0.545 V against 0.512 V), so the held pairs ran at another operating point
+than the free ones. Each pair's two sources now return to a node of their
+own that nothing else touches, so they set the pair's differential voltage
+and leave its common mode to the common-mode loop. The model's centre at the
+transistors' code then agrees within 0.05 % at all four corners in the
+development runs (extracted core).
+
+23 Calibration errors at ss_hot are not in the model
+====================================================
+
+The model counts a die as a miss where the replica's held amplitude, with
+the trim VBB at its top, falls below the comparator's threshold and offset
+at a code the search visits. It finds no such die at any corner, while 7 of
+the 30 mismatch samples at ss_hot end with CAL_ERR (note 21). Development
+decks of the model, on the extracted core at ss_hot and not committed,
+showed why. The top of VBB is the clamp of mt_erramp, 0.894 V. With VBB
+held there, the replica's net conductance at 2 MHz stays negative up to
+code 63 (-8.7 uS at code 56, -2.5 uS at 63, against a loss of 62 and 68 uS
+in section 1), and a transient at code 60 with VBB held at the clamp grew
+from the kick to 135 mV. So the replica does
+hold an amplitude at these codes once VBB reaches its top, and note 21's
+reading of a static shortfall is not the whole cause. A DC sweep of VBB
+showed where the margin goes: the VBB at which the replica's DC conductance
+crosses zero rises from about 0.70 V at code 32 to 0.76 V at 48, 0.80 V at
+56 and 0.87 V at 63, within 30 mV of the clamp. After the step from 48 to 56 the loop must raise VBB by
+some 50 mV, through the peak detector's hold and the PI integrator, while the
+envelope decays. The transistor failure is therefore one of the loop's
+dynamics after an up-step, which the quasi-static model of the bench leaves
+out. Its yield at ss_hot is optimistic against the transistor record, and
+stands in the pending list as a project item with that reason until the
+amplitude loop is redesigned.

@@ -42,8 +42,9 @@ and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
 layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
 comparator are schematics with estimated wire loads. The startup and cmfb
-benches are schematic decks of the replica side and of one section. No
-figure comes from the model, which does not exist yet. signoff's own table
+benches are schematic decks of the replica side and of one section. The
+model figures come from `signoff sim` of the model bench on commit 490396f
+(doc/model.rst). signoff's own table
 marks the system rows "on the schematic", because that bench also holds
 schematic cells; the netlist of each system run names mt_core as extracted.
 
@@ -63,6 +64,10 @@ schematic cells; the netlist of each system run names mt_core as extracted.
 | Amplitude-loop overshoot (%) | at most 20 | schematic | 16.7 | 7.9 | 28.9 | 22.2 |
 | CM loop phase margin (deg) | at least 45 | schematic | 131.5 | 128.2 | 135.0 | 130.9 |
 | Section-1 centre, core bench (MHz) | 1.9 to 2.1 | extracted core | 1.967 | 1.968 | 1.971 | 1.961 |
+| Model centre at the transistors' code (MHz) | | model | 2.020 | 2.017 | 2.006 | 2.002 |
+| Model against the transistors (%) | at most 2 | model | 0.042 | 0.019 | 0.012 | 0.019 |
+| Model code | | model | 22 | 28 | 57 | 7 |
+| Model dies of 1,000 within +-5 % (%) | at least 99 | model | 100 | 100 | 100 | 100 |
 
 At ss_cold with the supply at 1.32 V (the row tail_saturation_high_supply, a
 crossed case of doc/crossed_corners.rst) the least tail margin is 69.9 mV.
@@ -74,13 +79,25 @@ rejection 55.9 dB at worst (limit 30 dB). The drawn core is 460.8 um by
 380.4 um (0.175 mm2), with no DRC error in the kit's KLayout deck and an LVS
 match; doc/mt_core.png shows it. The amplitude-loop overshoot misses its
 limit at ss_hot and ff_cold and stands in the pending list with its best
-figures, as does every part not built yet (model, logic bench, flow).
+figures.
+
+The self-checking Icarus bench of mt_cal makes 3,318 checks with no failure,
+and no output is unknown after reset. The OpenROAD flow places and routes
+mt_cal on a 203.3 um square die with no detailed-route violation, and its
+worst slack over the slow and fast libraries with a 5 % derate is 24.638 ns
+for setup and 0.0922 ns for hold (`signoff sim` of the logic and flow
+benches on commit 490396f). doc/datasheet.rst gathers these figures with
+the schematic and model views at every corner.
 
 Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted
 core) has every centre inside 1.991 to 2.081 MHz, but 7 samples end with
 CAL_ERR: the replica stops after an up-step at codes 56 to 62 (design note
-21). Three crossed corners of doc/crossed_corners.rst miss the overshoot
-row. Both stand in the pending list.
+21). The model, whose failure mode is a replica amplitude below the
+comparator's threshold with the trim at its top, finds none of these
+failures: the samples' replica stops through the amplitude loop's dynamics
+after an up-step, which the model leaves out (design note 23), so its yield
+at ss_hot is optimistic. Three crossed corners of doc/crossed_corners.rst
+miss the overshoot row. All three stand in the pending list.
 
 ## Commands
 

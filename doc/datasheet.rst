@@ -149,10 +149,10 @@ ff_cold  ff      1.32 V -20 C  bcs      bcs       11 uA
 
 The sign-off run also takes the system bench at ss_cold with the supply at
 1.32 V. Unless a figure names another run, it comes from the clean-clone
-sign-off run of commit 7e2f171, which gave the same figures as that of
-commit 2f12ed8 before it. In that run section 1 and the replica are the
-drawn core, extracted with its parasitic capacitance, and the other blocks
-are schematics with estimated wire loads.
+sign-off run of commit 94fd243, whose figures of the filter equal those of
+the runs of commits 7e2f171 and 2f12ed8 before it. In that run section 1 and
+the replica are the drawn core, extracted with its parasitic capacitance,
+and the other blocks are schematics with estimated wire loads.
 
 4 Results
 =========
@@ -161,9 +161,8 @@ The table below gives the figures of the calibrated filter at the four
 corners, each in three views. S is the schematic, with mt_core as its
 netlist before layout (``signoff sim --schematic`` of the system bench on
 commit 6147d6f). E is the drawn core extracted, section 2 and the other
-blocks schematic (clean-clone sign-off run of commit 7e2f171). M is the
-model at the transistors' code (model bench, ``signoff sim`` on commit
-490396f, doc/model.rst). A dash marks a figure that a view does not give.
+blocks schematic, and M the model at the transistors' code (doc/model.rst),
+both from the clean-clone sign-off run of commit 94fd243. A dash marks a figure that a view does not give.
 
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 figure              limit         tt                ss_cold           ss_hot            ff_cold
@@ -190,8 +189,7 @@ The limits are the specification's: the gain is 5 to 7 dB at tt and 4.5 to
 7.5 dB at every corner, 27 dB is the stretch goal of the image rejection,
 and the supply current's limit holds at tt. The start-up, overshoot and
 common-mode margin come from the startup and cmfb benches, which hold the
-replica side or one section as schematics (clean-clone run of commit
-7e2f171). The model's code at ss_hot is the neighbour of the transistors'
+replica side or one section as schematics (same run). The model's code at ss_hot is the neighbour of the transistors'
 (section 4 of doc/model.rst), and its own centre there is 2.019 MHz. The
 model's noise reads 15 to 23 % low, because it counts the noise of the net
 loss of a pair and not that of the g_r and g_b pairs that make it up.
@@ -336,7 +334,7 @@ flow by flow/run.sh. The flow places it on a die of 203.3 by 203.3 um, set
 for a core utilisation of 35 %. The routed block holds 829 standard cells, not
 counting fillers, and its timing is checked at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5 % derate. The figures below come
-from ``signoff sim`` of the flow and logic benches on commit 490396f.
+from the clean-clone sign-off run of commit 94fd243.
 
 ================================ ===========
 figure                           value
@@ -387,8 +385,8 @@ The centre error after calibration of the model's dies is shown below.
    :width: 100%
 
    Centre error after calibration of the model's 1,000 dies at tt, model
-   bench, ``signoff sim`` on commit 490396f, parameters from block runs on
-   the extracted core.
+   bench, clean-clone sign-off run of commit 94fd243, parameters from block
+   runs on the extracted core.
 
 9 Open items
 ============

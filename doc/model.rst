@@ -49,29 +49,24 @@ the corner of the run, through the corner's models and the run's cell
 netlists, so that section 1 and the replica are the extracted core. The runs
 are listed below.
 
-=============================== ============================================
-parameters                      block run
-=============================== ============================================
-Y, g_t, g_d of section 1 and 2, murtrack's own instances (benches/blocks.py),
-Y and g_t of the replica        every node pair held by a source on each
-                                side, one AC point at 2 MHz for a 1 V drive
-                                of each pair, at codes 0, 4, 8, 16 to 56 and
-                                63; parabolas between them
-node capacitances               Im(Y) / w of the same runs, the extracted
-                                core's wiring and the 0.5 pF pin loads in
-                                them
-replica at large signal         DC sweep of the replica's I pair to 150 mV,
-                                VBB at its top, describing function
-trim top, set-point,            DC runs of mt_erramp with a large error,
-comparator trip points          of mt_peak against a DC level, and of
-                                mt_comp swept up and then down
-mismatch                        the same node and loop runs at the model's
-                                own code with the kit's mismatch libraries,
-                                fixed seeds 1 to 10: replica against section
-                                1 frequency, I against Q capacitance and
-                                g_t, the replica's net conductance,
-                                comparator offset, detector set-point
-=============================== ============================================
+- The admittance Y, g_t and g_d of every pair, of both sections and the
+  replica, come from murtrack's own instances (benches/blocks.py) with every
+  node pair held by a source on each side: one AC point at 2 MHz for a 1 V
+  drive of each pair, at codes 0, 4, 8, 16 to 56 in steps of 8, and 63, and
+  parabolas through the three nearest codes between them. Im(Y) / w gives
+  each pair's capacitance, with the extracted core's wiring and the 0.5 pF
+  pin loads in it.
+- The replica at large signal comes from a DC sweep of its I pair to
+  150 mV with VBB at its top, whose fundamental over the amplitude is the
+  describing function of its net conductance.
+- The top of VBB, the set-point and the comparator's trip points come from
+  DC runs of mt_erramp with a large error either way, of mt_peak against a
+  DC level on its I inputs, and of mt_comp swept up and then down.
+- The mismatch comes from the same node and loop runs at the model's own
+  code with the kit's mismatch libraries and the fixed seeds 1 to 10: the
+  replica's frequency against section 1's, the I against the Q pair's
+  capacitance and g_t, the replica's net conductance, the comparator's
+  offset and the detector's set-point.
 
 The pairs' sources return to a node of their own for each pair, so the
 common-mode loops set the operating point as in the filter (design note 22).
@@ -92,7 +87,8 @@ neighbour, the model's own centre would be compared instead.
 
 The model bench was run at the four corners with ``signoff sim
 signoff/murtrack.toml model`` on commit 490396f, section 1 and the replica
-as the extracted core. The table below sets the model's figures at the
+as the extracted core, and again in the clean-clone sign-off run of commit
+94fd243, which printed the same figures and the same 1,000 centre errors. The table below sets the model's figures at the
 transistors' code beside the transistors' own: the centre and code from the
 bench's calibration and AC, and the band, gain, image rejection and noise
 from the clean-clone sign-off run of the system bench on commit 7e2f171,

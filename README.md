@@ -36,15 +36,15 @@ of I_t, so one code sets all three and only the centre is measured.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in a
-clean clone by `.ci/run`, on commit 2f12ed8 (54.7 minutes on 8 cores, with
-other runs sharing the machine; doc/cpu_time.rst). In the system bench, section 1
+clean clone by `.ci/run`, on commit 94fd243 (87.5 minutes on 8 cores;
+doc/cpu_time.rst). Its figures of the filter equal those of the runs of
+commits 7e2f171 and 2f12ed8 before it. In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
 layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
 comparator are schematics with estimated wire loads. The startup and cmfb
 benches are schematic decks of the replica side and of one section. The
-model figures come from `signoff sim` of the model bench on commit 490396f
-(doc/model.rst). signoff's own table
+model figures come from the model bench of the same run (doc/model.rst). signoff's own table
 marks the system rows "on the schematic", because that bench also holds
 schematic cells; the netlist of each system run names mt_core as extracted.
 
@@ -85,8 +85,9 @@ The self-checking Icarus bench of mt_cal makes 3,318 checks with no failure,
 and no output is unknown after reset. The OpenROAD flow places and routes
 mt_cal on a 203.3 um square die with no detailed-route violation, and its
 worst slack over the slow and fast libraries with a 5 % derate is 24.638 ns
-for setup and 0.0922 ns for hold (`signoff sim` of the logic and flow
-benches on commit 490396f). doc/datasheet.rst gathers these figures with
+for setup and 0.0922 ns for hold. The three planted faults (the replica's
+pairs uncrossed, the SAR keeping the bit when the replica is fast, section
+2's capacitor with two digits swapped) are each caught by their row. doc/datasheet.rst gathers these figures with
 the schematic and model views at every corner.
 
 Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted

@@ -118,7 +118,8 @@ mc: all
 model: all
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(BUILD)/signoff/model_tt
 
-# Icarus bench and reset test of mt_cal; needs no netlist
+# Icarus bench of mt_cal, and its reset test on the RTL and on the netlist of
+# the flow's synthesis; needs no SPICE netlist
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 

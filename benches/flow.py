@@ -7,6 +7,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import logic
 from measure import MeasureError, print_figures, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,7 +119,14 @@ def main():
     violations = route_violations(work / "logs" / DESIGN / "5_2_route.json")
     worst = worst_slacks(corner_slacks(work / "reports" / DESIGN / "6_corners.rpt"))
     check_agreement(worst, work / "logs" / DESIGN / "6_report.json")
-    print_figures({"route_violations": violations, "setup_slack_ns": worst[0], "hold_slack_ns": worst[1]})
+
+    # the reset test on the routed netlist, with its buffers and fillers
+    netlist = work / "results" / DESIGN / "6_final.v"
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
+    reset = logic.reset_test(netlist, work, "reset_routed")
+    print_figures({"route_violations": violations, "setup_slack_ns": worst[0], "hold_slack_ns": worst[1],
+                   "unknown_outputs": reset["unknown_outputs"], "reset_cycles": reset["reset_cycles"]})
 
 
 if __name__ == "__main__":

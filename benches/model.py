@@ -209,49 +209,22 @@ wrdata wanted.dat v(OUTP_I)-v(OUTN_I)
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    iref = float(os.environ["SIGNOFF_IREF"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    target = system.TARGET
-
+def dies_figures(folder, vdd, iref, temperature, target):
+    """Block runs and the 1,000 dies at one corner: the model's corner, its
+    own code, and the figures of its dies."""
     corner = block_runs(folder, vdd, iref, temperature)
     own_code = nominal_code(corner, target)
     sigma = mismatch_runs(folder, vdd, iref, own_code)
 
     dies = population(corner, sigma, target)
     errors = [error for _, error in dies]
-    cal_errors = sum(flag for flag, _ in dies)
-    outside = sum(abs(error) > WINDOW for error in errors)
     misses = sum(flag or abs(error) > WINDOW for flag, error in dies)
     (folder / "dies.txt").write_text("".join(f"{100 * e:.4f}\n" for e in errors))
-
-    # the transistors' calibration, replica side, and the filter at its code
-    calibrated = system.calibrate(folder, vdd, whole=False)
-    code = calibrated["code"]
-    fc_transistors = transistor_centre(folder, vdd, code)
-    own = mm.filter_response(corner.sections(own_code))
-    at_code = mm.filter_response(corner.sections(code))
-    # F8: the model's centre at the transistors' code; its own code must be
-    # that code or its neighbour, else its own centre is compared
-    model_fc = at_code.fc if abs(own_code - code) <= 1 else own.fc
-    measure.print_figures({
+    figures = {
         "yield_pct": 100 * (DIES - misses) / DIES,
-        "fc_error_pct": 100 * abs(model_fc / fc_transistors - 1),
-        "code": code,
-        "cal_err": calibrated["cal_err"],
         "model_code": own_code,
-        "fc_mhz": fc_transistors / 1e6,
-        "model_fc_mhz": at_code.fc / 1e6,
-        "model_own_fc_mhz": own.fc / 1e6,
-        "model_bw_mhz": at_code.bw / 1e6,
-        "model_gain_db": at_code.gain_db,
-        "model_irr_db": at_code.irr_db,
-        "model_noise_nv": 1e9 * mm.input_noise(corner.sections(code), corner.noise_conductances(code), temperature),
-        "replica_ratio": corner.replica(code).frequency / corner.sections(code)[0].f0,
-        "dies_cal_err": cal_errors,
-        "dies_outside": outside,
+        "dies_cal_err": sum(flag for flag, _ in dies),
+        "dies_outside": sum(abs(error) > WINDOW for error in errors),
         "dies_mean_error_pct": 100 * float(np.mean(errors)),
         "dies_sigma_error_pct": 100 * float(np.std(errors)),
         "dies_least_error_pct": 100 * min(errors),
@@ -266,7 +239,44 @@ def main():
         "hysteresis_mv": 1e3 * (corner.loop["trip_up"] - corner.loop["trip_down"]),
         "vbb_top_v": corner.loop["vbb_top"],
         "replica_g_top_worst_us": 1e6 * float(np.max(corner.gr_top)),
-    })
+    }
+    return corner, own_code, figures
+
+
+def corner_environment():
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_IREF"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def main():
+    folder, vdd, iref, temperature = corner_environment()
+    corner, own_code, dies = dies_figures(folder, vdd, iref, temperature, system.TARGET)
+
+    # the transistors' calibration, replica side, and the filter at its code
+    calibrated = system.calibrate(folder, vdd, whole=False)
+    code = calibrated["code"]
+    fc_transistors = transistor_centre(folder, vdd, code)
+    own = mm.filter_response(corner.sections(own_code))
+    at_code = mm.filter_response(corner.sections(code))
+    # F8: the model's centre at the transistors' code; its own code must be
+    # that code or its neighbour, else its own centre is compared
+    model_fc = at_code.fc if abs(own_code - code) <= 1 else own.fc
+    figures = {
+        "yield_pct": dies.pop("yield_pct"),
+        "fc_error_pct": 100 * abs(model_fc / fc_transistors - 1),
+        "code": code,
+        "cal_err": calibrated["cal_err"],
+        "model_code": dies.pop("model_code"),
+        "fc_mhz": fc_transistors / 1e6,
+        "model_fc_mhz": at_code.fc / 1e6,
+        "model_own_fc_mhz": own.fc / 1e6,
+        "model_bw_mhz": at_code.bw / 1e6,
+        "model_gain_db": at_code.gain_db,
+        "model_irr_db": at_code.irr_db,
+        "model_noise_nv": 1e9 * mm.input_noise(corner.sections(code), corner.noise_conductances(code), temperature),
+        "replica_ratio": corner.replica(code).frequency / corner.sections(code)[0].f0,
+    }
+    measure.print_figures(figures | dies)
 
 
 if __name__ == "__main__":

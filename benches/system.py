@@ -23,6 +23,10 @@ T_STOP = 64e-6
 TARGET = 131
 # CODE, DONE and CAL_ERR settle within this time after DONE rises
 HOLD = 0.2e-6
+# idle current of the whole circuit: the mean over this window after DONE,
+# once the replica's power-down has settled
+IDLE_FROM = 1.0e-6
+IDLE_SPAN = 2.0e-6
 SAVED = ["v(EN)", "v(DONE)", "v(CAL_ERR)", "v(OSC_EN)", "v(OSC_CLK)", "v(KICK)", "i(VDDS)"] + [
     f"v(CODE{bit})" for bit in range(6)]
 
@@ -171,10 +175,12 @@ CCLK CLK_REF 0 10f
 .control
 set num_threads=1
 save {" ".join(SAVED)}
-option reltol=1e-3
-{stop_after_done(vdd) if not whole else ""}
+* KLU takes a tenth off this run and leaves its steps as they were; the
+* noise deck keeps the default solver, since KLU breaks .noise.
+option reltol=1e-3 klu
+{stop_after_done(vdd)}
 tran 4n {T_STOP}
-{resume_after_done() if not whole else ""}
+{resume_after_done(IDLE_FROM + IDLE_SPAN + HOLD if whole else 2 * HOLD)}
 wrdata cal.dat {" ".join(SAVED)}
 .endc
 .end
@@ -196,22 +202,29 @@ wrdata cal.dat {" ".join(SAVED)}
         "cal_err": int(error[held][0] > vdd / 2),
     }
     if whole:
-        idle_from = t_done + 1e-6
-        if idle_from + 2e-6 > time[-1]:
-            raise measure.MeasureError(f"DONE at {t_done * 1e6:.1f} us leaves no idle window before {time[-1] * 1e6:.0f} us")
-        figures["idd_ma"] = -measure.mean_between(time, supply, idle_from, time[-1]) * 1e3
+        figures["idd_ma"] = idle_current_ma(time, supply, t_done)
     return figures
+
+
+def idle_current_ma(time, supply, t_done):
+    """Supply current in mA over the idle window after DONE, from the
+    current of the supply source, which flows out of its positive node."""
+    idle_from = t_done + IDLE_FROM
+    if idle_from + IDLE_SPAN > time[-1]:
+        raise measure.MeasureError(f"DONE at {t_done * 1e6:.1f} us leaves no idle window before {time[-1] * 1e6:.1f} us")
+    return -measure.mean_between(time, supply, idle_from, idle_from + IDLE_SPAN) * 1e3
 
 
 def stop_after_done(vdd):
     return f"stop when v(DONE) > {vdd / 2:g}"
 
 
-def resume_after_done():
-    """A mismatch sample ends HOLD after DONE: idle current is a tt row."""
+def resume_after_done(after):
+    """The run goes on for `after` seconds past DONE: long enough for the
+    held code, and for the idle window where the idle current is taken."""
     return f"""let t_done = time[length(time) - 1]
 delete all
-let t_end = t_done + {2 * HOLD:g}
+let t_end = t_done + {after:g}
 stop when time > $&t_end
 resume"""
 

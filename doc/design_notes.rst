@@ -11,7 +11,9 @@ cause and its fix. Notes 1 to 9 come from the first cut on schematics, with
 the development decks that preceded the committed benches. Notes 10 to 20
 come from the drawn core, the repairs of the calibration and the crossed
 corners; their figures are schematic unless a note names the extracted core.
-Notes 21 to 23 come from the mismatch record at ss_hot and the model.
+Notes 21 to 23 come from the mismatch record at ss_hot and the model, and
+notes 24 and 25 from the reset test and the run time of the calibration
+transient.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -340,3 +342,55 @@ dynamics after an up-step, which the quasi-static model of the bench leaves
 out. Its yield at ss_hot is optimistic against the transistor record, and
 stands in the pending list as a project item with that reason until the
 amplitude loop is redesigned.
+
+24 Unknown search register hidden by the logic
+==============================================
+
+With the reset of trial_bit removed from mt_cal, the reset test of the time
+held EN low for the whole run, read the outputs once and found none unknown,
+while the calibration then ended after its first count at code 32 with DONE
+and no CAL_ERR. Two things hid the unknown register. In RTL simulation an if
+statement whose condition is unknown takes its else branch, so the
+end-of-count test ``trial_bit != 0`` chose the branch that holds the result.
+In synthesis Yosys takes the undefined start value of a register without
+reset as free, and the flow's netlist of that design kept 37 of 53
+flip-flops and 290 of 818 cells, ending at the same point with known
+outputs. The end-of-count logic of mt_cal is now written with the
+conditional operator, which carries an unknown register on to CODE, DONE and
+OSC_EN. The reset test releases EN with known inputs and a replica model
+that runs from KICK, and checks every output at every CLK_REF cycle until 16
+cycles after DONE, on the RTL and the flow's synthesised netlist (logic
+bench) and on the routed netlist (flow bench). Each of the 14 resets was
+removed in turn (RTL, development runs). Without its reset, trial_bit gives
+9 unknown outputs, CODE 6, and OSC_EN, KICK, DONE and CAL_ERR one each. The
+registers state, osc_sync, osc_last, edges, count, miss_last and above are
+written before they are read, and the calibration is unchanged (1,415
+cycles). Without its reset, timer leaves the search in its bias step with
+every output known; the test then reports that DONE never came, which fails
+the logic bench. The planted fault trial_bit_not_reset removes trial_bit's
+reset and fails logic_reset.
+
+25 Step control of the calibration transient
+============================================
+
+A calibration transient takes about 1,000 time points and 3,000 Newton
+iterations a microsecond, 80 % of its CPU time in the PSP model's
+evaluation, so the linear solver has little to gain. ngspice lowers trtol
+to 1 in any circuit with a code-model device ("Reducing trtol to 1 for
+xspice 'A' devices"), so the option trtol has no effect there; the control
+variable xtrtol overrides it. Two effects of the mixed-signal run limit
+what the step control may change. First, the bridges pass an edge at the
+first time point after its threshold crossing, so a count near a tie
+depends on the step sizes. Second, d_cosim cannot take Icarus back in time:
+when ngspice rejects a time point after Verilog has run to it, the log shows
+"Error: time reversal ... in Icarus Shim VPI!" and the input reaches Verilog
+late, which the benches treat as a failed run. In development runs these
+reversals came at the output changes of mt_cal (OSC_EN at 1.03 us, KICK at
+2.03 and 2.15 us) whenever the steps there grew: with xtrtol 2 and 7, and
+with the 10 fF load of CLK_REF removed. With xtrtol 7 the whole calibration
+at ss_hot took 2.1 times less CPU time but ended at code 55 against 56,
+since its trial at code 56 counted on the other side of TARGET. The
+calibration transients therefore keep ngspice's step control as it was and
+only take KLU as their linear solver, which leaves the codes and the
+figures as they were (doc/cpu_time.rst). The noise and small-signal decks
+keep the default solver, since KLU breaks .noise.

@@ -269,3 +269,55 @@ committed bench on this design in the work tree, before the clean-clone run.
      - system first_edge_us: 1.08 us (tt), 1.51 us (ss_cold), 1.10 us
        (ss_hot), 1.37 us (ff_cold) after EN, clean-clone run on the
        extracted core.
+
+4 Review of the drawn core, model, logic and flow
+=================================================
+
+Once every part existed, the whole design was read again: a clean-clone
+sign-off run, the waveforms of failing mismatch samples, further dies drawn
+with another seed, the model and its bench, mt_cal with mutated copies and
+its flow, and a fresh clone tried as a new user would. The table gives the
+findings that the design has acted on so far, each with its fix and the run
+that covers it. The other findings of that reading (the amplitude loop, the
+centre accuracy under mismatch, the model's agreement, yield and noise, the
+first commands and the datasheet) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - G5
+     - serious
+     - The reset test held EN low for the whole run and read the outputs
+       once. With the reset of trial_bit removed it found no unknown
+       output, and the calibration then ended after its first count at
+       code 32 with DONE and no CAL_ERR.
+     - The reset test releases EN with known inputs and a replica model
+       running from KICK, and checks every output at every CLK_REF cycle
+       until 16 cycles after DONE, on the RTL, on the flow's synthesised
+       netlist and on its routed netlist. The end-of-count logic of mt_cal
+       carries an unknown register on to its outputs (design note 24).
+     - Rows logic_reset (RTL and synthesised netlist, logic bench) and
+       logic_reset_routed (routed netlist, flow bench); planted fault
+       trial_bit_not_reset, which fails logic_reset. Development runs of
+       both benches through ``signoff sim``: no output unknown in 1,415
+       cycles on each of the three views; with the fault, 9 outputs unknown
+       on the RTL.
+   * - G8
+     - serious
+     - ``.ci/run`` took 77.6 to 87.5 minutes on 8 cores. The model fault
+       reran the 18-minute model bench at four corners, and each system
+       run took 17 to 21 minutes, almost all of it the calibration
+       transient.
+     - The model fault reruns a short bench of block runs and dies at tt.
+       The calibration transient takes KLU and keeps ngspice's step
+       control, since a larger step moved the code at ss_hot and the
+       co-simulation cannot go back in time (design note 25). The
+       whole-circuit corner runs end 3.2 us after DONE, with the idle
+       current taken over 2 us from 1 us after DONE.
+     - Clean-clone ``.ci/run``, minutes of each run in doc/cpu_time.rst.

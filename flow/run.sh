@@ -2,14 +2,17 @@
 # ---------------------------------------------------------------------------
 # run.sh  OpenROAD flow of mt_cal, slow and fast corners
 # ---------------------------------------------------------------------------
-# usage: flow/run.sh [WORK]
+# usage: flow/run.sh [WORK [TARGET]]
 # Every work file goes under WORK (default build/flow): logs/, objects/,
 # reports/ and results/ of ORFS, nothing into FLOW_HOME or the sources.
+# TARGET is the flow's last step, finish unless given (synth for the
+# netlist of the logic bench's gate-level reset test).
 # The flow's 'make lvs' fails as installed and is left out.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
+target=${2:-finish}
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 cores=${NUM_CORES:-2}
 
@@ -25,7 +28,7 @@ make -f "$flow_home/Makefile" \
     WORK_HOME="$work" \
     FLOW_VARIANT=base \
     NUM_CORES="$cores" \
-    finish > "$work/flow.log" 2>&1 || {
+    "$target" > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log" >&2
     echo "run.sh: the flow failed, see $work/flow.log" >&2
     exit 1

@@ -78,13 +78,28 @@ module mt_cal #(
     // The last trial code is already counted, so the final step counts only
     // its neighbour on the side of the search result. Ties keep the lower code.
     logic [5:0]             code_final;
-    always_comb begin
-        code_final = CODE;
-        if (above && !neighbour_nearer)
-            code_final = CODE - 1'b1;
-        else if (!above && neighbour_farther)
-            code_final = CODE + 1'b1;
-    end
+    assign code_final = above ? (neighbour_nearer ? CODE : CODE - 1'b1)
+                              : (neighbour_farther ? CODE + 1'b1 : CODE);
+
+    // End of a count. The conditional operator carries an unknown search
+    // register on to CODE, DONE and OSC_EN in simulation, where an if
+    // statement would take its else branch and end the search quietly.
+    logic                   searching;
+    logic                   last_trial;
+    logic                   at_top;
+    logic                   search_ends;
+    logic                   search_error;
+    logic [5:0]             code_next;
+    assign searching    = trial_bit != 6'd0;
+    assign last_trial   = trial_next == 6'd0;
+    assign at_top       = slow && (CODE == 6'd63);
+    assign search_ends  = searching ? (last_trial && at_top) : 1'b1;
+    assign search_error = searching ? 1'b1 : (code_final == 6'd0) || (code_final == 6'd63);
+    assign code_next    = !searching  ? code_final
+                        : !last_trial ? (code_kept | trial_next)
+                        : !slow       ? CODE - 1'b1
+                        : at_top      ? CODE
+                        :               CODE + 1'b1;
 
     always_ff @(posedge CLK_REF or negedge EN) begin
         if (!EN) begin
@@ -166,39 +181,18 @@ module mt_cal #(
                     if (osc_edge) begin
                         timer <= '0;
                         edges <= edges + 1'b1;
+                        // trial bit kept when the replica is slow; after the
+                        // last trial its neighbour, then the result held
                         if (edges == COUNT_LAST) begin
-                            edges <= '0;
-                            state <= S_WAIT;
-
-                            // trial bit: keep it when the replica is slow
-                            if (trial_bit != 6'd0) begin
-                                trial_bit  <= trial_next;
-                                miss_last  <= miss;
-                                CODE       <= code_kept | trial_next;
-
-                                // last trial: its neighbour on the side of the result
-                                if (trial_next == 6'd0) begin
-                                    above <= slow;
-                                    if (!slow) begin
-                                        CODE <= CODE - 1'b1;
-                                    end else if (CODE != 6'd63) begin
-                                        CODE <= CODE + 1'b1;
-                                    end else begin
-                                        OSC_EN  <= 1'b0;
-                                        DONE    <= 1'b1;
-                                        CAL_ERR <= 1'b1;
-                                        state   <= S_DONE;
-                                    end
-                                end
-
-                            // neighbour measured, result held
-                            end else begin
-                                CODE    <= code_final;
-                                CAL_ERR <= (code_final == 6'd0) || (code_final == 6'd63);
-                                OSC_EN  <= 1'b0;
-                                DONE    <= 1'b1;
-                                state   <= S_DONE;
-                            end
+                            edges     <= '0;
+                            trial_bit <= trial_next;
+                            miss_last <= miss;
+                            above     <= slow;
+                            CODE      <= code_next;
+                            OSC_EN    <= !search_ends;
+                            DONE      <= search_ends;
+                            CAL_ERR   <= search_ends && search_error;
+                            state     <= state_t'(search_ends ? S_DONE : S_WAIT);
                         end
                     end else if (timer == WATCHDOG_LAST) begin
                         OSC_EN  <= 1'b0;

@@ -14,7 +14,6 @@ import measure  # noqa: E402
 
 CASES = ROOT / "tests/cases/logic"
 BENCH = ("failures", "checks")
-RESET = ("unknown_outputs",)
 
 
 def output(name):
@@ -23,13 +22,29 @@ def output(name):
 
 def test_known_answer():
     assert logic.bench_figures(output("bench_pass.log"), BENCH) == {"failures": 0, "checks": 3318}
-    assert logic.bench_figures(output("reset_pass.log"), RESET) == {"unknown_outputs": 0}
+    assert logic.reset_figures(output("reset_pass.log")) == {"reset_cycles": 1415, "unknown_outputs": 0}
 
 
 def test_failures_and_unknown_outputs_are_counted():
     assert logic.bench_figures(output("bench_two_failures.log"), BENCH)["failures"] == 2
-    assert logic.bench_figures(output("reset_unknown.log"), RESET) == {"unknown_outputs": 6}
+    assert logic.reset_figures(output("reset_unknown.log")) == {"reset_cycles": 832, "unknown_outputs": 9}
     assert len(logic.fail_lines(output("bench_two_failures.log"))) == 2
+
+
+@pytest.mark.parametrize("name", ["reset_undecided.log", "reset_no_cycle.log", "reset_old_format.log",
+                                  "bench_stopped.log"])
+def test_undecided_or_broken_reset_test_fails(name):
+    with pytest.raises(measure.MeasureError):
+        logic.reset_figures(output(name))
+
+
+def test_worst_view_is_taken_in_either_order():
+    clean = {"reset_cycles": 1415, "unknown_outputs": 0}
+    unknown = {"reset_cycles": 832, "unknown_outputs": 9}
+    assert logic.worst_unknown({"rtl": clean, "gates": unknown}) == 9
+    assert logic.worst_unknown({"rtl": unknown, "gates": clean}) == 9
+    with pytest.raises(measure.MeasureError):
+        logic.worst_unknown({})
 
 
 @pytest.mark.parametrize("name", ["bench_garbled.log", "bench_missing_line.log", "bench_stopped.log",

@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +101,16 @@ def test_tail_margin_with_a_value_missing_fails(tmp_path):
     path = margins_file(tmp_path, [(0.3, 0.1)] * 8, [0.3] * 7)
     with pytest.raises(measure.MeasureError, match="not 24"):
         system.tail_margin(path)
+
+
+def test_idle_current_known_answer():
+    # 2 mA while the replica runs, 0.5 mA from 0.6 us after DONE at 10 us
+    time = np.linspace(0, 14e-6, 14001)
+    supply = np.where(time < 10.6e-6, -2e-3, -0.5e-3)
+    assert system.idle_current_ma(time, supply, 10e-6) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_idle_current_without_its_window_fails():
+    time = np.linspace(0, 12e-6, 1201)
+    with pytest.raises(measure.MeasureError):
+        system.idle_current_ma(time, np.full_like(time, -1e-3), 10e-6)

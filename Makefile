@@ -159,11 +159,14 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run; the check fails if either does.
+# Both configurations run at once, the drawn core's in the background, its
+# report printed after the filter's; the check fails if either does.
 check: all test
 	@status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) > $(BUILD)/mt_core.signoff.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/mt_core.signoff.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

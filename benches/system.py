@@ -175,9 +175,7 @@ CCLK CLK_REF 0 10f
 .control
 set num_threads=1
 save {" ".join(SAVED)}
-* KLU takes a tenth off this run and leaves its steps as they were; the
-* noise deck keeps the default solver, since KLU breaks .noise.
-option reltol=1e-3 klu
+option reltol=1e-3
 {stop_after_done(vdd)}
 tran 4n {T_STOP}
 {resume_after_done(IDLE_FROM + IDLE_SPAN + HOLD if whole else 2 * HOLD)}

@@ -347,10 +347,14 @@ logic bench failures             0
 unknown outputs after reset      0
 ================================ ===========
 
-The logic bench is a self-checking Icarus bench around mt_cal, and the reset
-test fails on any unknown output. In the system bench mt_cal runs in
-ngspice's d_cosim under Icarus. Its inputs are read at VDD/2 and its outputs
-are driven from rail to rail through 1 kohm with 1 ns edges.
+The logic bench is a self-checking Icarus bench around mt_cal. The reset
+test holds EN low for 8 cycles with CLK_REF running, releases it with TARGET
+at 131 and a replica model that runs from KICK, and reads every output at
+every CLK_REF cycle until 16 cycles after DONE. It runs on the RTL, on the
+netlist of the flow's synthesis and on the routed netlist, and fails on any
+unknown output. In the system bench mt_cal runs in ngspice's d_cosim under
+Icarus. Its inputs are read at VDD/2 and its outputs are driven from rail
+to rail through 1 kohm with 1 ns edges.
 
 7 Area
 ======

@@ -209,6 +209,22 @@ wrdata wanted.dat v(OUTP_I)-v(OUTN_I)
 # Bench
 # ---------------------------------------------------------------------------
 
+def nominal_figures(folder, vdd, iref, temperature, target):
+    """Block runs at one corner and the nominal die's search: the model's
+    corner, its own code, and the filter's figures at that code."""
+    corner = block_runs(folder, vdd, iref, temperature)
+    own_code = nominal_code(corner, target)
+    own = mm.filter_response(corner.sections(own_code))
+    return corner, own_code, {
+        "model_code": own_code,
+        "fc_mhz": own.fc / 1e6,
+        "bw_mhz": own.bw / 1e6,
+        "gain_db": own.gain_db,
+        "irr_db": own.irr_db,
+        "replica_ratio": corner.replica(own_code).frequency / corner.sections(own_code)[0].f0,
+    }
+
+
 def dies_figures(folder, vdd, iref, temperature, target):
     """Block runs and the 1,000 dies at one corner: the model's corner, its
     own code, and the figures of its dies."""

@@ -6,63 +6,150 @@
 murtrack sign-off run time
 ==========================
 
-The times below come from the clean-clone run of ``.ci/run`` on commit
-94fd243 (``make check``, both configurations, 8 cores, nothing else on the
-machine). The minutes of each run are the span of the file times in its run
-folder under build/signoff/, links left out; the seconds of each check are
-those of the sign-off report (report.json).
+The whole check is ``.ci/run`` in a clean clone with an empty HOME, on 8
+cores with nothing else running. It builds the netlists, the logic and the
+drawn core, runs the unit tests and then ``signoff run`` on both
+configurations. The project keeps it under 45 minutes and aims at 30.
+The minutes of a run below are the span of the file times in its run folder
+under build/signoff/, links left out; the seconds of a check are those of
+the sign-off report (report.json).
 
 1 Whole check
 =============
 
-``.ci/run`` took 87.5 minutes of wall time and 388 CPU-minutes, against the
-30 minutes that the plan aims at. signoff's report gives 22 s for DRC, LVS and
-extraction of mt_core, 21 s for its core bench at four corners and 15 s for
-its layout fault; for murtrack, 2,880 s for the rows and 2,286 s for the
-three planted faults. The faults run after the rows, and signoff gives each
-fault two jobs, so the model fault's four corners ran two at a time, each
-with its own replica-side calibration, and took 38 of those minutes.
+The table lists the clean-clone runs of ``.ci/run``, each with its wall
+time, the CPU time that ``/usr/bin/time`` gave for it, and signoff's seconds
+for the rows and for the planted faults of the filter. The last ones are
+the attempts at the 45 minutes.
 
-Earlier runs: commit b6d092a took 35.5 minutes and 231 CPU-minutes; commit
-2f12ed8, which added the row tail_saturation_high_supply, 54.7 minutes and
-258 CPU-minutes with other runs sharing the machine; commit 7e2f171
-(documents only) 54.2 minutes and 283 CPU-minutes. The run of 94fd243 adds
-the model, logic and flow benches and two planted faults, and gives the
-filter's figures of the run of 7e2f171 unchanged.
+========= ======= ======= ====== ====== =========================================
+commit    minutes CPU-min rows s faults s change
+========= ======= ======= ====== ====== =========================================
+94fd243   87.5    388     2,880  2,286  before
+5d0cead   42.7    258     2,119  362    model fault on a short bench of dies at
+                                        tt, corner runs end after DONE, KLU in
+                                        the calibration
+31f2ac9   49.4    303     2,564  366    KLU dropped again, the drawn core's
+                                        sign-off beside the filter's, apt
+                                        packages fetched only when missing
+========= ======= ======= ====== ====== =========================================
+
+None of the changes drops a corner, sample, row or fault.
+
+- The planted model fault reran the 18-minute model bench at four corners,
+  two at a time, for 38 minutes. It first reran a bench of the same block
+  runs and 1,000 dies at tt (6.4 to 7.7 minutes), and now reruns
+  model_centre at tt, the model's own search and response of the nominal
+  die from the block runs without mismatch seeds (2.5 minutes on an idle
+  machine). The model bench keeps model_yield and model_agreement at every
+  corner.
+- The whole-circuit corner runs calibrated for 64 us to take the idle
+  current over the 20 us after DONE. They now stop 3.2 us after DONE and
+  take it over 2 us from 1 us after DONE. Every step before DONE is the
+  same, and the idle current rose by 0.15 to 0.33 % (0.6475 to 0.6490 mA at
+  tt).
+- The drawn core's sign-off runs beside the filter's, and ``.ci/run``
+  fetches its apt packages only when one is missing, so the filter's rows
+  start 40 s after the clone in place of 80 s.
+- KLU in the calibration transient (5d0cead) was dropped again, because it
+  moved a tie of counts in mismatch sample 5 (section 3).
+
+The runs of 5d0cead and 31f2ac9 also show how much the machine's speed
+varies from one run to the next: model_dies, which simulates no transient,
+took 6.4 and 7.7 minutes, and the flow 6.3 and 7.1.
 
 2 Bench runs
 ============
 
-The table lists the minutes of each run of the murtrack configuration.
+The table lists the minutes of each run of the murtrack configuration in
+the clean-clone runs of 5d0cead and 31f2ac9. In each, the rows end when the model bench does.
+signoff starts the benches in the order of the rows that name them, so the
+model's four runs wait for the 14 system runs and the startup runs and
+start 19 to 22 minutes into the rows. A development calculation of that
+schedule, processor sharing on 8 cores with the minutes of each run of
+5d0cead, ends the rows no sooner with 9, 10, 12 or 16 jobs at a time than
+with signoff's 8.
 
-================================ =========================================
-run                              minutes
-================================ =========================================
-system tt                        18.3
-system ss_cold                   21.0
-system ss_hot                    17.3
-system ff_cold                   20.3
-system ss_cold at 1.32 V         19.6
-system, 10 samples at tt         11.0 to 13.6 each, 120.2 in all
-model, four corners              17.4 to 19.7 each, 72.9 in all
-startup, four corners            3.9 to 6.1 each, 19.3 in all
-cmfb, four corners               0.1 each
-flow (two cores)                 3.5
-logic                            0.1
-model fault, four corners        16.5 to 21.0 each, 72.3 in all
-startup fault, four corners      1.3 to 1.4 each
-logic fault                      0.1
-core (mt_core), four corners     0.2 to 0.3 each
-================================ =========================================
+================================ ========== ==========
+run                              5d0cead    31f2ac9
+================================ ========== ==========
+system tt                        11.9       11.9
+system ss_cold                   12.1       15.8
+system ss_hot                    11.4       11.8
+system ff_cold                   11.9       14.1
+system ss_cold at 1.32 V         11.3       17.2
+system sample 1                  9.9        12.1
+system sample 2                  9.4        10.3
+system sample 3                  9.5        10.2
+system sample 4                  9.8        10.9
+system sample 5                  9.3        11.9
+system sample 6                  9.7        11.0
+system sample 7                  9.0        11.3
+system sample 8                  9.1        10.7
+system sample 9                  9.6        10.8
+system sample 10                 9.6        12.1
+startup tt                       4.5        4.2
+startup ss_cold                  4.1        3.8
+startup ss_hot                   3.4        3.5
+startup ff_cold                  6.2        6.9
+cmfb tt                          0.1        0.1
+cmfb ss_cold                     0.1        0.1
+cmfb ss_hot                      0.1        0.1
+cmfb ff_cold                     0.0        0.1
+model tt                         15.0       18.3
+model ss_cold                    16.3       20.8
+model ss_hot                     14.4       18.1
+model ff_cold                    15.7       20.1
+model_dies tt                    6.4        7.7
+logic tt                         0.2        0.2
+flow (two cores)                 6.3        7.1
+================================ ========== ==========
 
-Against the estimate of section 4 of the plan, the four system corners on the
-extracted core took 77 CPU-minutes and the run at 1.32 V 20 more (estimate 60
-to 70 for the corners), the ten samples 120 (estimate 110 to 130), the
-model's four corners 73 (estimate about 32) and the planted faults 78
-(estimate about 40). In a model run the block runs take
-about 6 minutes and the replica-side calibration of the transistors the rest.
+3 Calibration transient
+=======================
 
-3 Extraction
+A calibration transient takes about 1,000 time points and 3,000 Newton
+iterations a microsecond, and spends 80 % of its CPU time in the PSP model's
+evaluation (ngspice's rusage of a 5 us stretch at tt). Each setting below
+was changed alone, in development runs of the system bench's deck of the
+baseline run, on the whole circuit with the drawn core extracted, for the
+full 64 us at tt and at ss_hot. The runs shared the machine with 8 to 13
+other simulations, so their wall times compare only roughly, while the
+iteration counts do not depend on the load. "Before" is the baseline run:
+Sparse 1.3, trtol lowered to 1 by XSPICE, steps of at most 4 ns.
+
+==================== ==== ========= ========== ====== ========================
+setting              code cal_us    iterations wall s note
+==================== ==== ========= ========== ====== ========================
+tt, before           22   41.7794   not kept   1,108  baseline run
+tt, KLU              22   41.7793   178,158    962
+tt, step limit 8 ns  22   41.7788   178,820    1,206
+tt, xtrtol 4                                          void: time reversal at
+                                                      32.5 us, stopped
+tt, xtrtol 7                                          void: time reversal at
+                                                      1.03 us
+ss_hot, before       56   43.3100   not kept   1,028  baseline run
+ss_hot, KLU          56   43.3100   168,409    939
+ss_hot, 8 ns         56   43.3100   168,982    1,182
+ss_hot, xtrtol 4     56   43.3105   117,258    961
+ss_hot, xtrtol 7     55   43.7811   82,331     491    code moved
+==================== ==== ========= ========== ====== ========================
+
+Over the first 5 us at tt, run side by side, KLU took 96.8 s against
+103.9 s for Sparse (7 % less), and the same deck without the 10 fF load of
+CLK_REF took 80.5 s but showed time reversals at 2.03 and 2.15 us. The step
+limit changes nothing, since the truncation error holds the steps below
+4 ns; xtrtol raises them and with them the risk of a reversal at an output
+change of mt_cal, and xtrtol 7 moved the code at ss_hot (design note 25).
+KLU left both codes, every calibration time within 1 ns and the idle
+current within 1e-5 %, and went into the clean-clone run of 5d0cead. There,
+mismatch sample 5 at tt held code 21 against 22: its search took the same
+path and its final comparison of neighbours was a tie of counts, which
+KLU's rounding moved (centre 2.0005 against 2.0327 MHz). Since the codes
+must stay as they were at every corner and sample, the calibration keeps
+ngspice's default solver and step control.
+
+4 Extraction
 ============
 
 On Magic's netlist as extracted, the system run at ss_hot had not finished

@@ -149,8 +149,10 @@ ff_cold  ff      1.32 V -20 C  bcs      bcs       11 uA
 
 The sign-off run also takes the system bench at ss_cold with the supply at
 1.32 V. Unless a figure names another run, it comes from the clean-clone
-sign-off run of commit 94fd243, whose figures of the filter equal those of
-the runs of commits 7e2f171 and 2f12ed8 before it. In that run section 1 and
+sign-off run of commit 31f2ac9, whose figures of the filter equal those of
+the run of commit 94fd243 before it, apart from the supply current after
+calibration, now averaged over a shorter window after DONE (0.1 to 0.3 %
+higher). In that run section 1 and
 the replica are the drawn core, extracted with its parasitic capacitance,
 and the other blocks are schematics with estimated wire loads.
 
@@ -162,7 +164,7 @@ corners, each in three views. S is the schematic, with mt_core as its
 netlist before layout (``signoff sim --schematic`` of the system bench on
 commit 6147d6f). E is the drawn core extracted, section 2 and the other
 blocks schematic, and M the model at the transistors' code (doc/model.rst),
-both from the clean-clone sign-off run of commit 94fd243. A dash marks a figure that a view does not give.
+both from the clean-clone sign-off run of commit 31f2ac9. A dash marks a figure that a view does not give.
 
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 figure              limit         tt                ss_cold           ss_hot            ff_cold
@@ -177,7 +179,7 @@ noise (nV/rtHz)     70            44.0  43.7  35.2  38.7  38.5  30.5  51.1  51.9
 calibration (us)    60            40.7  41.8  \-    41.6  43.2  \-    42.4  43.3  \-    38.5  39.7  \-
 code                \-            19    22    22    24    28    28    50    56    57    6     7     7
 CAL_ERR             0             0     0     0     0     0     0     0     0     0     0     0     0
-supply (mA)         1.4 at tt     0.604 0.648 \-    0.580 0.634 \-    1.020 1.109 \-    0.416 0.433 \-
+supply (mA)         1.4 at tt     0.604 0.649 \-    0.580 0.635 \-    1.020 1.111 \-    0.416 0.435 \-
 tail margin (mV)    0             47.2  41.5  \-    70.9  68.3  \-    34.6  32.7  \-    30.3  26.6  \-
 start-up (us)       10            1.63  \-    \-    2.77  \-    \-    2.65  \-    \-    1.30  \-    \-
 overshoot (%)       20            16.7  \-    \-    7.9   \-    \-    28.9  \-    \-    22.2  \-    \-
@@ -330,21 +332,23 @@ VSS.
 ---------------------
 
 mt_cal is written in SystemVerilog and goes through the kit's stock OpenROAD
-flow by flow/run.sh. The flow places it on a die of 203.3 by 203.3 um, set
-for a core utilisation of 35 %. The routed block holds 829 standard cells, not
+flow by flow/run.sh. The flow places it on a die of 201.1 by 201.1 um, set
+for a core utilisation of 35 %. The routed block holds 786 standard cells, not
 counting fillers, and its timing is checked at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5 % derate. The figures below come
-from the clean-clone sign-off run of commit 94fd243.
+from the clean-clone sign-off run of commit 31f2ac9.
 
 ================================ ===========
 figure                           value
 ================================ ===========
-worst setup slack                24.638 ns
-worst hold slack                 0.0922 ns
+worst setup slack                24.863 ns
+worst hold slack                 0.0894 ns
 detailed-route violations        0
 logic bench checks               3318
 logic bench failures             0
-unknown outputs after reset      0
+unknown outputs, RTL             0
+unknown outputs, synthesised     0
+unknown outputs, routed          0
 ================================ ===========
 
 The logic bench is a self-checking Icarus bench around mt_cal. The reset
@@ -363,8 +367,8 @@ The drawn core mt_core holds filter section 1 and the replica beside it. It
 measures 460.8 um by 380.4 um (0.175 mm2), has no DRC error in the kit's
 KLayout deck and matches its schematic in LVS. Section 2, the DAC, the peak
 detector, the error amplifier and the comparator are not drawn yet, so the
-total area of the IP is not known. mt_cal occupies its own die of 203.3 by
-203.3 um from the flow.
+total area of the IP is not known. mt_cal occupies its own die of 201.1 by
+201.1 um from the flow.
 
 .. figure:: mt_core.png
    :width: 100%

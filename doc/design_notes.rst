@@ -348,8 +348,9 @@ amplitude loop is redesigned.
 
 With the reset of trial_bit removed from mt_cal, the reset test of the time
 held EN low for the whole run, read the outputs once and found none unknown,
-while the calibration then ended after its first count at code 32 with DONE
-and no CAL_ERR. Two things hid the unknown register. In RTL simulation an if
+while the calibration then ended after its first count with DONE and no
+CAL_ERR (at code 33 with the stimulus of the present reset test, RTL). Two
+things hid the unknown register. In RTL simulation an if
 statement whose condition is unknown takes its else branch, so the
 end-of-count test ``trial_bit != 0`` chose the branch that holds the result.
 In synthesis Yosys takes the undefined start value of a register without
@@ -374,23 +375,27 @@ reset and fails logic_reset.
 ============================================
 
 A calibration transient takes about 1,000 time points and 3,000 Newton
-iterations a microsecond, 80 % of its CPU time in the PSP model's
-evaluation, so the linear solver has little to gain. ngspice lowers trtol
-to 1 in any circuit with a code-model device ("Reducing trtol to 1 for
-xspice 'A' devices"), so the option trtol has no effect there; the control
-variable xtrtol overrides it. Two effects of the mixed-signal run limit
-what the step control may change. First, the bridges pass an edge at the
-first time point after its threshold crossing, so a count near a tie
-depends on the step sizes. Second, d_cosim cannot take Icarus back in time:
-when ngspice rejects a time point after Verilog has run to it, the log shows
-"Error: time reversal ... in Icarus Shim VPI!" and the input reaches Verilog
-late, which the benches treat as a failed run. In development runs these
-reversals came at the output changes of mt_cal (OSC_EN at 1.03 us, KICK at
-2.03 and 2.15 us) whenever the steps there grew: with xtrtol 2 and 7, and
-with the 10 fF load of CLK_REF removed. With xtrtol 7 the whole calibration
-at ss_hot took 2.1 times less CPU time but ended at code 55 against 56,
-since its trial at code 56 counted on the other side of TARGET. The
-calibration transients therefore keep ngspice's step control as it was and
-only take KLU as their linear solver, which leaves the codes and the
-figures as they were (doc/cpu_time.rst). The noise and small-signal decks
-keep the default solver, since KLU breaks .noise.
+iterations a microsecond, and spends 80 % of its CPU time in the PSP model's
+evaluation. ngspice lowers trtol to 1 in any circuit with a code-model
+device ("Reducing trtol to 1 for xspice 'A' devices"), so the option trtol
+has no effect there; the control variable xtrtol overrides it. Two effects
+of the mixed-signal run limit what the step control may change. First, the
+bridges pass an edge at the first time point after its threshold crossing,
+so a count near a tie depends on the step sizes and even on the rounding of
+the linear solver. Second, d_cosim cannot take Icarus back in time: when
+ngspice rejects a time point after Verilog has run to it, the log shows
+"Error: time reversal ... in Icarus Shim VPI!" and the input reaches
+Verilog late, which the benches treat as a failed run. In development runs
+these reversals came at the output changes of mt_cal (OSC_EN at 1.03 us,
+KICK at 2.03 and 2.15 us, and at 32.5 us) whenever the steps there grew:
+with xtrtol 2, 4 and 7, and with the 10 fF load of CLK_REF removed. With
+xtrtol 7 the calibration at ss_hot took half the CPU time but ended at code
+55 against 56, since its trial at code 56 counted on the other side of
+TARGET. KLU as the linear solver kept the code and the calibration time at
+tt and ss_hot and took 7 % off the run, but in the clean-clone run of
+commit 5d0cead mismatch sample 5 at tt then held code 21 against 22: its
+final neighbour comparison was a tie of counts, and the solver's rounding
+moved it. The calibration transient therefore keeps ngspice's default
+solver and step control, and its figures are those of the runs before
+(doc/cpu_time.rst). Its run time was cut only where nothing is counted: the
+whole-circuit corner runs now end 3.2 us after DONE.

@@ -295,8 +295,8 @@ first commands and the datasheet) are still open.
      - serious
      - The reset test held EN low for the whole run and read the outputs
        once. With the reset of trial_bit removed it found no unknown
-       output, and the calibration then ended after its first count at
-       code 32 with DONE and no CAL_ERR.
+       output, and the calibration then ended after its first count with
+       DONE and no CAL_ERR.
      - The reset test releases EN with known inputs and a replica model
        running from KICK, and checks every output at every CLK_REF cycle
        until 16 cycles after DONE, on the RTL, on the flow's synthesised
@@ -305,19 +305,25 @@ first commands and the datasheet) are still open.
      - Rows logic_reset (RTL and synthesised netlist, logic bench) and
        logic_reset_routed (routed netlist, flow bench); planted fault
        trial_bit_not_reset, which fails logic_reset. Development runs of
-       both benches through ``signoff sim``: no output unknown in 1,415
-       cycles on each of the three views; with the fault, 9 outputs unknown
-       on the RTL.
+       both benches through ``signoff sim``, and the clean-clone runs of
+       5d0cead and 31f2ac9: no output unknown in 1,415 cycles on each of the
+       three views; with the fault, 9 outputs unknown on the RTL, caught by
+       logic_reset.
    * - G8
      - serious
      - ``.ci/run`` took 77.6 to 87.5 minutes on 8 cores. The model fault
        reran the 18-minute model bench at four corners, and each system
        run took 17 to 21 minutes, almost all of it the calibration
        transient.
-     - The model fault reruns a short bench of block runs and dies at tt.
-       The calibration transient takes KLU and keeps ngspice's step
-       control, since a larger step moved the code at ss_hot and the
-       co-simulation cannot go back in time (design note 25). The
-       whole-circuit corner runs end 3.2 us after DONE, with the idle
-       current taken over 2 us from 1 us after DONE.
-     - Clean-clone ``.ci/run``, minutes of each run in doc/cpu_time.rst.
+     - The model fault reruns a short bench at tt, the model's own search
+       and response of the nominal die from its block runs.
+       The whole-circuit corner runs end 3.2 us after DONE, with the idle
+       current taken over 2 us from 1 us after DONE. The calibration
+       transient keeps ngspice's default solver and step control: a larger
+       step moved the code at ss_hot and the co-simulation cannot go back
+       in time, and KLU moved a tie in one mismatch sample (design note
+       25). The drawn core's sign-off runs beside the filter's.
+     - Clean-clone ``.ci/run``, minutes of each run in doc/cpu_time.rst:
+       42.7 minutes with KLU (commit 5d0cead), 49.4 minutes without it
+       (commit 31f2ac9), every code and figure of the filter as in the run
+       of 94fd243 but the idle current (+0.1 to 0.3 %).

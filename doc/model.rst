@@ -82,6 +82,15 @@ centre is compared at the transistors' code, and the model's own code is
 printed beside it; if that code were neither the transistors' code nor its
 neighbour, the model's own centre would be compared instead.
 
+The bench model_centre runs the same block runs at the corner, without the
+mismatch seeds, the dies or the transistors' calibration, and prints the
+model's own search and response of the nominal die, in 2.5 minutes at tt
+against about 15 for the model bench (development run on an idle machine).
+Its row model_centre holds that centre to the window at tt, and the planted
+fault section2_cap_digits_swapped (section 2's capacitor written 50.7u for
+57.0u) reruns it there: the centre moves from 2.020 to 2.221 MHz
+(development runs of ``signoff sim`` at tt, without and with the patch).
+
 3 Agreement at the corners
 ==========================
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# model_dies.py  model yield of 1,000 dies from block runs alone
+# model_centre.py  model's calibrated centre of the nominal die
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -13,9 +13,9 @@ import system  # noqa: E402
 
 def main():
     folder, vdd, iref, temperature = model.corner_environment()
-    _, _, figures = model.dies_figures(folder, vdd, iref, temperature, system.TARGET)
+    _, _, figures = model.nominal_figures(folder, vdd, iref, temperature, system.TARGET)
     measure.print_figures(figures)
 
 
 if __name__ == "__main__":
-    measure.run_script(main, "model dies bench")
+    measure.run_script(main, "model centre bench")

@@ -36,9 +36,10 @@ of I_t, so one code sets all three and only the centre is measured.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in a
-clean clone by `.ci/run`, on commit 94fd243 (87.5 minutes on 8 cores;
-doc/cpu_time.rst). Its figures of the filter equal those of the runs of
-commits 7e2f171 and 2f12ed8 before it. In the system bench, section 1
+clean clone by `.ci/run`, on commit 31f2ac9 (49.4 minutes on 8 cores;
+doc/cpu_time.rst). Its figures of the filter equal those of the run of
+commit 94fd243 before it, apart from the idle current at tt, now taken over
+a shorter window after DONE (0.649 against 0.648 mA). In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
 layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
@@ -58,7 +59,7 @@ schematic cells; the netlist of each system run names mt_core as extracted.
 | Calibration time (us) | at most 60 | extracted core | 41.8 | 43.2 | 43.3 | 39.7 |
 | Calibrated code | | extracted core | 22 | 28 | 56 | 7 |
 | CAL_ERR | 0 | extracted core | 0 | 0 | 0 | 0 |
-| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.648 | 0.634 | 1.109 | 0.433 |
+| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.649 | 0.635 | 1.111 | 0.435 |
 | Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.3 | 32.7 | 26.6 |
 | Replica start-up (us) | at most 10 | schematic | 1.63 | 2.77 | 2.65 | 1.30 |
 | Amplitude-loop overshoot (%) | at most 20 | schematic | 16.7 | 7.9 | 28.9 | 22.2 |
@@ -81,14 +82,19 @@ match; doc/mt_core.png shows it. The amplitude-loop overshoot misses its
 limit at ss_hot and ff_cold and stands in the pending list with its best
 figures.
 
-The self-checking Icarus bench of mt_cal makes 3,318 checks with no failure,
-and no output is unknown after reset. The OpenROAD flow places and routes
-mt_cal on a 203.3 um square die with no detailed-route violation, and its
-worst slack over the slow and fast libraries with a 5 % derate is 24.638 ns
-for setup and 0.0922 ns for hold. The three planted faults (the replica's
-pairs uncrossed, the SAR keeping the bit when the replica is fast, section
-2's capacitor with two digits swapped) are each caught by their row. doc/datasheet.rst gathers these figures with
-the schematic and model views at every corner.
+The self-checking Icarus bench of mt_cal makes 3,318 checks with no failure.
+The reset test releases EN with known inputs and a running replica model and
+reads every output at every clock cycle until DONE; on the RTL, on the
+flow's synthesised netlist and on its routed netlist no output is ever
+unknown (1,415 cycles). The OpenROAD flow places and routes mt_cal on a
+201.1 um square die with no detailed-route violation, and its worst slack
+over the slow and fast libraries with a 5 % derate is 24.863 ns for setup
+and 0.0894 ns for hold. The four planted faults of the filter (the replica's
+pairs uncrossed, the SAR keeping the bit when the replica is fast, the
+reset of the search register removed, section 2's capacitor with two digits
+swapped) are each caught by their row, the last one by model_centre, the
+model's calibrated centre of the nominal die on a short bench at tt. doc/datasheet.rst gathers these figures with the
+schematic and model views at every corner.
 
 Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted
 core) has every centre inside 1.991 to 2.081 MHz, but 7 samples end with
@@ -122,7 +128,7 @@ pending list.
 | `make range` | replica frequency and amplitude against code at the four corners, into doc/range.rst |
 | `make ratio` | regulated replica frequency against the section-1 centre, into doc/ratio.rst |
 | `make model` | model bench at tt: yield of 1,000 model dies and the model's centre against the transistors' |
-| `make logic` | Icarus bench and reset test of mt_cal |
+| `make logic` | Icarus bench of mt_cal, reset test on the RTL and the synthesised netlist |
 | `make flow` | OpenROAD flow of mt_cal at the slow and fast corners, into build/flow |
 | `make plots` | datasheet plots doc/passband.png, doc/calibration.png, doc/model_histogram.png from run folders |
 | `make check` | build, unit tests, `signoff run` of both configurations, pending list |
@@ -140,7 +146,7 @@ every failing item stands in [signoff/pending](signoff/pending) with its reason.
 It also needs ngspice 45 (with d_cosim and the ivlng library), xschem, Icarus
 Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for
 the picture), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`
-(for mt_cal's flow) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+(for mt_cal's flow, and the synthesis that its reset test simulates) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
 Python packages of [requirements.txt](requirements.txt) in a venv and runs
 `make check`.
 
@@ -154,7 +160,7 @@ Python packages of [requirements.txt](requirements.txt) in a venv and runs
 | rtl/ | mt_cal, the calibration logic |
 | model/ | the Python model of the filter and its calibration |
 | flow/ | OpenROAD flow script of mt_cal and its constraints |
-| benches/ | system, core, model, logic and flow command benches, startup and cmfb decks, mt_cal's Icarus benches, measurement code, review runs, plots |
+| benches/ | system, core, model, model_centre, logic and flow command benches, startup and cmfb decks, mt_cal's Icarus benches, measurement code, review runs, plots |
 | signoff/ | configurations of the filter and the drawn core, the copied locked limits, pending list |
 | tests/ | unit tests of the measurement code, cases/, faults/ |
 | doc/ | datasheet, design review, design notes, model record, review-run records, plots |

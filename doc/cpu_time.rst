@@ -19,8 +19,8 @@ the sign-off report (report.json).
 
 The table lists the clean-clone runs of ``.ci/run``, each with its wall
 time, the CPU time that ``/usr/bin/time`` gave for it, and signoff's seconds
-for the rows and for the planted faults of the filter. The last ones are
-the attempts at the 45 minutes.
+for the rows and for the planted faults of the filter. The last three are
+the attempts at the 45 minutes, and the last one meets them.
 
 ========= ======= ======= ====== ====== =========================================
 commit    minutes CPU-min rows s faults s change
@@ -32,9 +32,16 @@ commit    minutes CPU-min rows s faults s change
 31f2ac9   49.4    303     2,564  366    KLU dropped again, the drawn core's
                                         sign-off beside the filter's, apt
                                         packages fetched only when missing
+33f3b18   43.7    284     2,437  152    model fault on the nominal die's
+                                        centre, a bench of block runs at tt
 ========= ======= ======= ====== ====== =========================================
 
-None of the changes drops a corner, sample, row or fault.
+None of the changes drops a corner, sample, row or fault. The figures were
+compared with a baseline run of the rows of commit e1225bd in the work tree
+(``signoff run --only spec`` with 6 jobs), started before any change. Its
+logic and flow runs and its run at ss_cold and 1.32 V started after the
+changes to rtl/mt_cal.sv and to the corner runs' stop, and serve as no
+reference.
 
 - The planted model fault reran the 18-minute model bench at four corners,
   two at a time, for 38 minutes. It first reran a bench of the same block
@@ -62,7 +69,7 @@ took 6.4 and 7.7 minutes, and the flow 6.3 and 7.1.
 ============
 
 The table lists the minutes of each run of the murtrack configuration in
-the clean-clone runs of 5d0cead and 31f2ac9. In each, the rows end when the model bench does.
+the three clean-clone runs. In each, the rows end when the model bench does.
 signoff starts the benches in the order of the rows that name them, so the
 model's four runs wait for the 14 system runs and the startup runs and
 start 19 to 22 minutes into the rows. A development calculation of that
@@ -70,40 +77,41 @@ schedule, processor sharing on 8 cores with the minutes of each run of
 5d0cead, ends the rows no sooner with 9, 10, 12 or 16 jobs at a time than
 with signoff's 8.
 
-================================ ========== ==========
-run                              5d0cead    31f2ac9
-================================ ========== ==========
-system tt                        11.9       11.9
-system ss_cold                   12.1       15.8
-system ss_hot                    11.4       11.8
-system ff_cold                   11.9       14.1
-system ss_cold at 1.32 V         11.3       17.2
-system sample 1                  9.9        12.1
-system sample 2                  9.4        10.3
-system sample 3                  9.5        10.2
-system sample 4                  9.8        10.9
-system sample 5                  9.3        11.9
-system sample 6                  9.7        11.0
-system sample 7                  9.0        11.3
-system sample 8                  9.1        10.7
-system sample 9                  9.6        10.8
-system sample 10                 9.6        12.1
-startup tt                       4.5        4.2
-startup ss_cold                  4.1        3.8
-startup ss_hot                   3.4        3.5
-startup ff_cold                  6.2        6.9
-cmfb tt                          0.1        0.1
-cmfb ss_cold                     0.1        0.1
-cmfb ss_hot                      0.1        0.1
-cmfb ff_cold                     0.0        0.1
-model tt                         15.0       18.3
-model ss_cold                    16.3       20.8
-model ss_hot                     14.4       18.1
-model ff_cold                    15.7       20.1
-model_dies tt                    6.4        7.7
-logic tt                         0.2        0.2
-flow (two cores)                 6.3        7.1
-================================ ========== ==========
+================================ ========== ========== ==========
+run                              5d0cead    31f2ac9    33f3b18
+================================ ========== ========== ==========
+system tt                        11.9       11.9       12.4
+system ss_cold                   12.1       15.8       14.7
+system ss_hot                    11.4       11.8       12.2
+system ff_cold                   11.9       14.1       12.9
+system ss_cold at 1.32 V         11.3       17.2       15.6
+system sample 1                  9.9        12.1       12.7
+system sample 2                  9.4        10.3       10.6
+system sample 3                  9.5        10.2       10.7
+system sample 4                  9.8        10.9       11.1
+system sample 5                  9.3        11.9       11.3
+system sample 6                  9.7        11.0       10.8
+system sample 7                  9.0        11.3       10.6
+system sample 8                  9.1        10.7       10.3
+system sample 9                  9.6        10.8       10.2
+system sample 10                 9.6        12.1       11.9
+startup tt                       4.5        4.2        4.6
+startup ss_cold                  4.1        3.8        3.8
+startup ss_hot                   3.4        3.5        3.7
+startup ff_cold                  6.2        6.9        6.4
+cmfb tt                          0.1        0.1        0.1
+cmfb ss_cold                     0.1        0.1        0.1
+cmfb ss_hot                      0.1        0.1        0.1
+cmfb ff_cold                     0.0        0.1        0.1
+model tt                         15.0       18.3       16.8
+model ss_cold                    16.3       20.8       19.0
+model ss_hot                     14.4       18.1       16.9
+model ff_cold                    15.7       20.1       18.0
+model_dies tt                    6.4        7.7        \-
+model_centre tt                  \-         \-         3.2
+logic tt                         0.2        0.2        0.2
+flow (two cores)                 6.3        7.1        6.3
+================================ ========== ========== ==========
 
 3 Calibration transient
 =======================

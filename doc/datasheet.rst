@@ -149,7 +149,7 @@ ff_cold  ff      1.32 V -20 C  bcs      bcs       11 uA
 
 The sign-off run also takes the system bench at ss_cold with the supply at
 1.32 V. Unless a figure names another run, it comes from the clean-clone
-sign-off run of commit 31f2ac9, whose figures of the filter equal those of
+sign-off run of commit 33f3b18, whose figures of the filter equal those of
 the run of commit 94fd243 before it, apart from the supply current after
 calibration, now averaged over a shorter window after DONE (0.1 to 0.3 %
 higher). In that run section 1 and
@@ -164,7 +164,7 @@ corners, each in three views. S is the schematic, with mt_core as its
 netlist before layout (``signoff sim --schematic`` of the system bench on
 commit 6147d6f). E is the drawn core extracted, section 2 and the other
 blocks schematic, and M the model at the transistors' code (doc/model.rst),
-both from the clean-clone sign-off run of commit 31f2ac9. A dash marks a figure that a view does not give.
+both from the clean-clone sign-off run of commit 33f3b18. A dash marks a figure that a view does not give.
 
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 figure              limit         tt                ss_cold           ss_hot            ff_cold
@@ -336,7 +336,7 @@ flow by flow/run.sh. The flow places it on a die of 201.1 by 201.1 um, set
 for a core utilisation of 35 %. The routed block holds 786 standard cells, not
 counting fillers, and its timing is checked at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5 % derate. The figures below come
-from the clean-clone sign-off run of commit 31f2ac9.
+from the clean-clone sign-off run of commit 33f3b18.
 
 ================================ ===========
 figure                           value
@@ -410,3 +410,5 @@ The items below stand open in signoff/pending:
 - The model leaves out the amplitude loop's dynamics after a code step, so
   it finds no die with CAL_ERR at ss_hot where 7 of 30 transistor samples
   have one, and its yield of 100 % there is optimistic (doc/model.rst).
+- The sign-off check takes 43.7 minutes in a clean clone on 8 cores
+  against the specification's aim of 30 (doc/cpu_time.rst).

@@ -306,9 +306,9 @@ first commands and the datasheet) are still open.
        logic_reset_routed (routed netlist, flow bench); planted fault
        trial_bit_not_reset, which fails logic_reset. Development runs of
        both benches through ``signoff sim``, and the clean-clone runs of
-       5d0cead and 31f2ac9: no output unknown in 1,415 cycles on each of the
-       three views; with the fault, 9 outputs unknown on the RTL, caught by
-       logic_reset.
+       5d0cead, 31f2ac9 and 33f3b18: no output unknown in 1,415 cycles on
+       each of the three views; with the fault, 9 outputs unknown on the
+       RTL, caught by logic_reset.
    * - G8
      - serious
      - ``.ci/run`` took 77.6 to 87.5 minutes on 8 cores. The model fault
@@ -324,6 +324,8 @@ first commands and the datasheet) are still open.
        in time, and KLU moved a tie in one mismatch sample (design note
        25). The drawn core's sign-off runs beside the filter's.
      - Clean-clone ``.ci/run``, minutes of each run in doc/cpu_time.rst:
-       42.7 minutes with KLU (commit 5d0cead), 49.4 minutes without it
-       (commit 31f2ac9), every code and figure of the filter as in the run
-       of 94fd243 but the idle current (+0.1 to 0.3 %).
+       43.7 minutes and 284 CPU-minutes (commit 33f3b18), every code and
+       figure of the filter as in the run of 94fd243 but the idle current
+       (+0.15 to 0.33 %). The attempts before it took 42.7 minutes with KLU,
+       which moved one sample's code (5d0cead), and 49.4 minutes without
+       it on a slower machine (31f2ac9).

@@ -89,7 +89,9 @@ against about 15 for the model bench (development run on an idle machine).
 Its row model_centre holds that centre to the window at tt, and the planted
 fault section2_cap_digits_swapped (section 2's capacitor written 50.7u for
 57.0u) reruns it there: the centre moves from 2.020 to 2.221 MHz
-(development runs of ``signoff sim`` at tt, without and with the patch).
+(development runs of ``signoff sim`` at tt, without and with the patch, and
+the clean-clone run of commit 33f3b18, where the bench took 3.2 minutes
+while the other benches loaded the machine).
 
 3 Agreement at the corners
 ==========================

@@ -36,8 +36,8 @@ of I_t, so one code sets all three and only the centre is measured.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in a
-clean clone by `.ci/run`, on commit 31f2ac9 (49.4 minutes on 8 cores;
-doc/cpu_time.rst). Its figures of the filter equal those of the run of
+clean clone by `.ci/run`, on commit 33f3b18 (43.7 minutes on 8 cores
+against the aim of 30, which stands in the pending list; doc/cpu_time.rst). Its figures of the filter equal those of the run of
 commit 94fd243 before it, apart from the idle current at tt, now taken over
 a shorter window after DONE (0.649 against 0.648 mA). In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its

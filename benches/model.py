@@ -228,8 +228,7 @@ def nominal_figures(folder, vdd, iref, temperature, target):
 def dies_figures(folder, vdd, iref, temperature, target):
     """Block runs and the 1,000 dies at one corner: the model's corner, its
     own code, and the figures of its dies."""
-    corner = block_runs(folder, vdd, iref, temperature)
-    own_code = nominal_code(corner, target)
+    corner, own_code, nominal = nominal_figures(folder, vdd, iref, temperature, target)
     sigma = mismatch_runs(folder, vdd, iref, own_code)
 
     dies = population(corner, sigma, target)
@@ -239,6 +238,7 @@ def dies_figures(folder, vdd, iref, temperature, target):
     figures = {
         "yield_pct": 100 * (DIES - misses) / DIES,
         "model_code": own_code,
+        "model_own_fc_mhz": nominal["fc_mhz"],
         "dies_cal_err": sum(flag for flag, _ in dies),
         "dies_outside": sum(abs(error) > WINDOW for error in errors),
         "dies_mean_error_pct": 100 * float(np.mean(errors)),
@@ -272,11 +272,11 @@ def main():
     calibrated = system.calibrate(folder, vdd, whole=False)
     code = calibrated["code"]
     fc_transistors = transistor_centre(folder, vdd, code)
-    own = mm.filter_response(corner.sections(own_code))
+    own_fc = dies.pop("model_own_fc_mhz") * 1e6
     at_code = mm.filter_response(corner.sections(code))
     # F8: the model's centre at the transistors' code; its own code must be
     # that code or its neighbour, else its own centre is compared
-    model_fc = at_code.fc if abs(own_code - code) <= 1 else own.fc
+    model_fc = at_code.fc if abs(own_code - code) <= 1 else own_fc
     figures = {
         "yield_pct": dies.pop("yield_pct"),
         "fc_error_pct": 100 * abs(model_fc / fc_transistors - 1),
@@ -285,7 +285,7 @@ def main():
         "model_code": dies.pop("model_code"),
         "fc_mhz": fc_transistors / 1e6,
         "model_fc_mhz": at_code.fc / 1e6,
-        "model_own_fc_mhz": own.fc / 1e6,
+        "model_own_fc_mhz": own_fc / 1e6,
         "model_bw_mhz": at_code.bw / 1e6,
         "model_gain_db": at_code.gain_db,
         "model_irr_db": at_code.irr_db,

@@ -386,10 +386,10 @@ the linear solver. Second, d_cosim cannot take Icarus back in time: when
 ngspice rejects a time point after Verilog has run to it, the log shows
 "Error: time reversal ... in Icarus Shim VPI!" and the input reaches
 Verilog late, which the benches treat as a failed run. In development runs
-these reversals came at the output changes of mt_cal (OSC_EN at 1.03 us,
-KICK at 2.03 and 2.15 us, and at 32.5 us) whenever the steps there grew:
-with xtrtol 2, 4 and 7, and with the 10 fF load of CLK_REF removed. With
-xtrtol 7 the calibration at ss_hot took half the CPU time but ended at code
+on the extracted core these reversals came at the output changes of mt_cal
+(OSC_EN at 1.03 us, KICK at 2.03 and 2.15 us, and at 32.5 us) whenever the
+steps there grew: with xtrtol 2, 4 and 7, and with the 10 fF load of CLK_REF
+removed. With xtrtol 7 the calibration at ss_hot took half the CPU time but ended at code
 55 against 56, since its trial at code 56 counted on the other side of
 TARGET. KLU as the linear solver kept the code and the calibration time at
 tt and ss_hot and took 7 % off the run, but in the clean-clone run of

@@ -51,6 +51,11 @@ CWRNQ RN_Q 0 10f
 
 .control
 set num_threads=1
+* 1e-12 S from every node to ground in every solve: with EN low the DAC,
+* replica, detector, error amplifier and comparator hold nodes that only
+* leakage defines, and without it the initial operating point at ss_cold
+* fell back to a transient one (design note 27)
+option rshunt=1e12
 save v(RP_I) v(RN_I) v(RP_Q) v(RN_Q) v(OSC_EN) v(OSC_CLK) v(VBB)
 tran 5n 74u
 let vi = v(RP_I) - v(RN_I)

@@ -296,6 +296,15 @@ def tail_margin(path):
 # analyses themselves do not use reltol.
 OP_TOLERANCE = "option reltol=1e-3"
 
+# With OSC_EN low, the powered-down replica, mt_erramp and mt_comp have nodes
+# that only subthreshold leakage defines, and the kit's PSP adds no gmin
+# across its junctions. ngspice's gmin stepping reaches the operating point
+# with 1e-12 S from every node to ground, then solves once more without it.
+# At tt and 1.32 V that last solve failed in the supply deck (design note 27).
+# A 1e12 ohm shunt on every node keeps that 1e-12 S in every solve. It draws a
+# few pA, and the filter's nodes carry uA.
+OP_SHUNT = "option rshunt=1e12"
+
 
 def frequency_runs(folder, code):
     frozen = frozen_code(code)
@@ -307,6 +316,7 @@ def frequency_runs(folder, code):
 .control
 set num_threads=1
 {OP_TOLERANCE}
+{OP_SHUNT}
 op
 print {margins} > margins.txt
 {sweep}
@@ -323,6 +333,7 @@ wrdata image.dat {outputs}
 .control
 set num_threads=1
 {OP_TOLERANCE}
+{OP_SHUNT}
 noise v(OUTP_I,OUTN_I) VDDS lin 3 1.99meg 2.01meg
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -138,7 +138,41 @@ moved by at most one code and 0.016 MHz from section 3.
 ======
 
 The three overshoot cases are not mended, so none of them stands as a row
-of the configuration. They share the causes of design note 16: a trim range
-and an integrator that do not follow the replica's need at the top of the
-range at 85 C. amplitude_loop_overshoot stays in signoff/pending at the
-locked corners, after three recorded attempts.
+of the configuration. They share the causes of the locked corners'
+overshoot: an integrator that runs from OSC_EN and is kept slow against
+windup, so that the envelope sags after up-steps and overshoots after
+down-steps, and a replica held near the top of VBB's range at code 63 at
+85 C (design note 16; murtrack design review, section 5, finding G2).
+amplitude_loop_overshoot stays in signoff/pending at the locked corners
+until the amplitude loop is redesigned (design note 26).
+
+6 Supply extremes at tt
+=======================
+
+At tt and 1.32 V the supply deck's operating point went on from a transient
+one, and the system bench failed (design note 27). With the small-signal
+decks' shunt of note 27, the system bench was run at tt at both ends of the
+supply by::
+
+    signoff sim signoff/murtrack.toml system --corner tt --at vdd=1.08 --samples 0
+    signoff sim signoff/murtrack.toml system --corner tt --samples 0
+
+the second of which also runs the row tail_saturation_high_supply moved to
+tt at 1.32 V. Extracted core, the design of this record with that shunt:
+
+========= ==== ======= ====== ===== ===== ======= ===== ======= ======= =====
+case      code fc      bw     gain  image noise   PSRR  cal     tail    idle
+               MHz     MHz    dB    dB    nV/rtHz dB    us      mV      mA
+========= ==== ======= ====== ===== ===== ======= ===== ======= ======= =====
+tt 1.08 V 22   2.005   1.049  6.15  27.95 43.7    63.5  41.97   40.4    0.635
+tt 1.2 V  22   2.021   1.048  6.27  28.03 43.7    63.7  41.78   41.5    0.649
+tt 1.32 V 21   2.003   1.035  6.31  28.17 43.9    63.8  41.53   41.8    0.644
+========= ==== ======= ====== ===== ===== ======= ===== ======= ======= =====
+
+Every small-signal operating point converged by gmin stepping, none from a
+transient, and every figure meets the rows of the system bench. The same
+shunt at ss_cold and 1.32 V keeps code 26 and a tail margin of 69.9 mV. The
+calibration transient's own start at ss_cold and 1.32 V, with EN low, still
+passes through ngspice's transient operating point; its deck is left as it
+is, since any change to the calibration transient's solves can move a count
+at a tie (design note 25).

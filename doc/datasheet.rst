@@ -404,11 +404,16 @@ The items below stand open in signoff/pending:
 - The amplitude-loop overshoot misses its limit of 20 % at ss_hot and
   ff_cold, with 28.9 % and 22.2 % (startup bench, schematic, sign-off run).
 - 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with the centre
-  inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core).
+  inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core). The cause is
+  the amplitude loop's weak detector: its offsets and the replica's DC
+  offset put the loop's null below what a stopped replica reads, and the
+  loop stops the replica (design note 21). The redesigned loop is planned
+  and reviewed (doc/design_review.rst, sections 5 and 6), and not built.
 - Three crossed corners of doc/crossed_corners.rst miss the overshoot row
   (startup bench of commit b6d092a, schematic).
-- The model leaves out the amplitude loop's dynamics after a code step, so
-  it finds no die with CAL_ERR at ss_hot where 7 of 30 transistor samples
-  have one, and its yield of 100 % there is optimistic (doc/model.rst).
+- The model's miss test sees neither the amplitude loop's offsets nor the
+  replica's DC offset, so it finds no die with CAL_ERR at ss_hot where 7 of
+  30 transistor samples have one, and its yield of 100 % there is
+  optimistic (doc/model.rst, design note 23).
 - The sign-off check takes 43.7 minutes in a clean clone on 8 cores
   against the specification's aim of 30 (doc/cpu_time.rst).

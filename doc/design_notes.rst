@@ -13,7 +13,8 @@ come from the drawn core, the repairs of the calibration and the crossed
 corners; their figures are schematic unless a note names the extracted core.
 Notes 21 to 23 come from the mismatch record at ss_hot and the model, and
 notes 24 and 25 from the reset test and the run time of the calibration
-transient.
+transient, note 26 from the development runs of the redesigned amplitude
+loop, and note 27 from the operating points of review finding G6.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -290,17 +291,26 @@ and 23 it stops within 0 to 4 us of the step from 48 to 56 and the watchdog
 ends the search at code 56 (48 in sample 17); in sample 13 it stops for
 7.7 us at 56, starts again and stops at 60; in sample 7 it stops for 7.0 us
 at 60 and for good at 62. The nominal ss_hot die calibrates at 56 without
-CAL_ERR. These are the codes at which doc/range.rst shows the replica
-without a held amplitude from a cold start at ss_hot (13 mV at 48, 0.4 mV
-at 56, none at 63), the shortfall of design note 16, which found VBB at its
-top at code 63: at 85 C and 1.08 V the loss at the top of the DAC range
-outgrows the negative conductance that the fixed and steered pairs reach,
-and a sample's mismatch tips it over. The calibration transients do not save
-VBB, so this record does not show the trim at its top in each sample. The
-fix, more steered range at the top without a fixed part above the need at
-ff_cold, belongs to the amplitude loop, whose limit stays pending after the
-three attempts of note 16; the record stays as it is, with its misses, until
-the loop is redesigned.
+CAL_ERR.
+
+This note first named a static shortfall of the steered negative
+conductance at the top of the DAC range as the cause. The waveforms show
+otherwise. Sample 15 was rerun with VBB, VPK, VPKREF, the integrator node and
+the replica's outputs saved (murtrack design review, section 5, finding G1;
+extracted core). The mean-square detector turns 1 mV of envelope into only
+0.12 to 0.2 mV of VPK - VPKREF, so the whole set-point spans a few
+millivolts at VPK. In that die the error amplifier's and detector's offsets
+move the null by -3.5 mV, and the stopped replica's own DC output offset
+(3.3 mV on I, 7.9 mV on Q) reads as -1.7 mV of amplitude: the null lies
+below what a stopped replica reads. From code 48 on the loop drives VBB 75
+to 106 mV below VCM and switches the oscillation off at a constant code,
+the comparator loses it, and the watchdog ends the search 8 us later. VBB
+never rose above 0.73 V, against its clamp at 0.894 V, so the steering
+range is not the cause. The fix is a detector whose gain is well above the
+loop's offsets and which ignores the replica's DC offset, with the
+comparator offset-free too; it is planned in the design review's plan of
+the amplitude loop and not built yet. The record stays as it is, with its
+misses, until the loop is redesigned.
 
 22 Model's section centre 1.6 % low at ff_cold
 ==============================================
@@ -331,17 +341,19 @@ held there, the replica's net conductance at 2 MHz stays negative up to
 code 63 (-8.7 uS at code 56, -2.5 uS at 63, against a loss of 62 and 68 uS
 in section 1), and a transient at code 60 with VBB held at the clamp grew
 from the kick to 135 mV. So the replica does
-hold an amplitude at these codes once VBB reaches its top, and note 21's
-reading of a static shortfall is not the whole cause. A DC sweep of VBB
-showed where the margin goes: the VBB at which the replica's DC conductance
-crosses zero rises from about 0.70 V at code 32 to 0.76 V at 48, 0.80 V at
-56 and 0.87 V at 63, within 30 mV of the clamp. After the step from 48 to 56 the loop must raise VBB by
-some 50 mV, through the peak detector's hold and the PI integrator, while the
-envelope decays. The transistor failure is therefore one of the loop's
-dynamics after an up-step, which the quasi-static model of the bench leaves
-out. Its yield at ss_hot is optimistic against the transistor record, and
-stands in the pending list as a project item with that reason until the
-amplitude loop is redesigned.
+hold an amplitude at these codes once VBB reaches its top, and a static
+shortfall is not the cause. A DC sweep of VBB in the same decks put the VBB
+at which the replica's DC conductance crosses zero at about 0.70 V at code
+32, 0.76 V at 48, 0.80 V at 56 and 0.87 V at 63. This note then named the loop's dynamics after
+an up-step as the cause; the rerun of sample 15 with the loop's nodes saved
+(note 21; murtrack design review, section 5, finding G1) shows that VBB
+never came near its top there. The loop's offsets, of the size of its
+weak detector's whole set-point, put its null below what a stopped replica
+reads, and the loop itself stops the replica. The model's miss test sees
+neither those offsets nor the replica's DC offset, so its yield at ss_hot is
+optimistic against the transistor record; it stands in the pending list as
+a project item with that reason until the amplitude loop is redesigned and
+the model's miss test rests on the loop's offsets.
 
 24 Unknown search register hidden by the logic
 ==============================================
@@ -399,3 +411,148 @@ moved it. The calibration transient therefore keeps ngspice's default
 solver and step control, and its figures are those of the runs before
 (doc/cpu_time.rst). Its run time was cut only where nothing is counted: the
 whole-circuit corner runs now end 3.2 us after DONE.
+
+26 Redesigned amplitude loop, development runs
+==============================================
+
+The plan of the redesigned loop (design review, sections 5 and 6) was tried
+in development decks of the startup bench's circuit at the four corners
+(schematic replica, DAC, detector, error amplifier and comparator; not part
+of the design), over the start and the step from code 20 to 52 and, for the
+last two items, over the whole bench. None of this circuit is in the design
+yet. What the runs showed:
+
+* The detector works as planned once it samples the replica's outputs
+  directly. At each OSC_CLK edge two floating 0.3 pF capacitors hold the Q
+  difference and the I difference, stacked in series into the slave VPK,
+  which is referenced to VCM. It read 1.33 to 1.44 mV per mV of envelope at
+  the four corners (nominal dies, code 20) and followed the envelope within
+  about a period. By construction the replica's DC offsets cancel between
+  the rising and the falling edge, and taking I with Q leaves a factor
+  cos(phi - 45 degrees), within 4 % over the comparator's 30 to 42 degrees
+  of delay; no mismatch die has been run.
+* A detector behind coupling capacitors on floating nodes drifts. The
+  sampling capacitors moved the coupled nodes' DC level at every edge,
+  which shifted the comparator's threshold and missed edges. The
+  comparator keeps coupling capacitors of its own, which nothing else
+  switches.
+* Stacked samples transferred to a reference level other than their
+  tracking level (VB, 0.2 to 0.35 V, against VCM) carry the parasitic
+  charge of that step into the slave: the detector read 40 to 50 mV with
+  no envelope. The stack is transferred at VCM, and the set-point is VAMP,
+  above VCM by an IREF copy through rsil (its resistor doubled, 216 um).
+* A stage at VCM has no headroom at the top of the range. VCM follows the
+  code from 0.46 V (ff_cold, code 0) to 0.86 V (ss_hot, code 63); an NMOS
+  pair with PMOS diode loads of gain 2.1 at tt code 32 gains 0.21 at ss_hot
+  code 63, and an NMOS-input integrator left its range at ss_hot code 63.
+* Weak-inversion OTAs whose output node sits 0.2 to 0.3 V from their
+  mirror's diode have 3 to 10 mV of systematic offset (DC runs at the four
+  corners); NMOS source followers that move VPK and VAMP down one VGS to a
+  PMOS-input integrator with 64 um long NMOS mirrors cut it to 0.3 to
+  3.5 mV.
+* Proportional paths: a PMOS in triode as the resistor of a series R-C
+  lost its gain as VBB fell; a proportional current into a follower gives
+  at most 0.5 V/V in weak inversion; an OTA connected as a conductance
+  from VBB to the integrator gives the ratio of two transconductances but
+  rails VBB once the proportional current exceeds its tail. Every one of
+  these loops overshot by 30 to 100 % or more at some corner, and some
+  stopped the replica and froze the samples.
+* The built loop with only its integrator held until KICK (an SR latch
+  set by KICK) overshoots by 22.4 % at tt, 16.1 % at ss_cold, 25.2 % at
+  ss_hot and 26.1 % at ff_cold over the whole startup bench, against 16.7,
+  7.9, 28.9 and 22.2 % for the built design. The overshoots that remain
+  come after the down-steps 48 to 20 and 20 to 4, within a fraction of a
+  microsecond of the step, and after 63 to 48 at ss_hot, where the replica
+  holds 26 mV at code 63 with VBB near its clamp. A 0.5 to 1 pF capacitor
+  from VBB to VCM, which makes VBB follow VCM's step, cut the down-step
+  overshoots at ss_hot to 14 to 19 % but raised 63 to 48 to 33 and 44 %.
+
+The error amplifier is therefore the open block: a PI amplifier that works
+from VCM inputs at 1.08 V up to VCM 0.86 V, with its null within 2 mV, a
+proportional range of at least +-60 mV that does not rail, and a start
+clamp. Its first cut as a block (DC, AC and short transient runs at the four
+corners and codes 0, 20 and 63, inputs from sources) found:
+
+* Plain NMOS mirrors of this kit have a low Early voltage even at 16 to
+  64 um of length (current up 9 to 17 % over 0.2 to 1 V), which is the
+  cause of the systematic offsets above; self-cascode NMOS mirrors bring it
+  to about 2 %, long PMOS mirrors are flat to 0.5 %. With NMOS followers,
+  PMOS pairs and self-cascode mirrors the null lies within -0.68 to
+  +0.82 mV.
+* A proportional pair against a multi-tanh doublet (width ratios 7:1 and
+  1:7) that compares VBB with the integrator gives K_p of 1.46 to 2.02 with
+  the doublet's tail larger than the pair's, so VBB saturates near
+  +-100 to 130 mV and never rails.
+* Still open: the integrator's gain spreads from 0.16 to 0.45 per us
+  (weak-inversion transconductance and the capacitor corners), the VBB pole
+  falls to 0.2 to 0.3 MHz at ss_cold, and the start comparator fires at
+  KICK when KICK comes 0.7 us after enable, since the followers take about
+  2 us to settle from the bias switch.
+
+27 Operating points lost with the replica powered down
+======================================================
+
+Review finding G6: at tt and 1.32 V (the row tail_saturation_high_supply
+moved to tt) the supply deck of the system bench, at the calibrated code 21,
+went on from a transient operating point. Its log held "singular matrix" at
+inner nodes of the extracted core's rsil segments (x519 and x313, then
+net_404_64_129, x558, x770 and x838). It also held 532 warnings that rsil
+voltages exceeded vmax. The r3_cmc default for vmax is 9.9e9 V, so these
+nodes had diverged. Every singular node, and every vmax warning but the 4 of
+the DAC's XRamplitude, lies in the replica: the rsil-joined sources and tails
+of its pairs, which the powered-down replica leaves to leakage alone. The transient end state was not a DC
+solution: OUTP_I was 0.697 V against the 0.657 V that is solved, and section
+1's outputs sat at 0.529 V against 0.659 V. The AC deck, which has the same
+circuit, converged.
+
+Development decks, not part of the design, on the supply deck's netlist (extracted
+core) showed that the operating point exists and that ngspice loses its way
+to it:
+
+- Plain Newton rarely converges, at any supply. It failed in all 24 cases at
+  tt (1.08, 1.2, 1.26 and 1.32 V at codes 19 to 24). It failed in 35 of 36
+  runs of the core alone at four corners, and in 20 of 36 runs of schematic
+  section 1 alone. Dynamic gmin stepping is the normal path. Of the 24 cases,
+  only tt, 1.32 V and code 21 failed. Eight showed "singular matrix" during
+  the first Newton run, in the rsil-joined source clusters of the replica
+  (five cases) and of section 1 (three cases).
+- Any perturbation that should not matter made the failing case converge
+  in 3 to 4 s: 1 Gohm from section 1's tail net xf_xi_td to VSS, the 298
+  Rfloat shunts of the extraction's floating metal at 1e9 instead of
+  1e15 ohm, or the AC deck's drive of the same inputs. So the floating metal
+  of the extraction is not the cause, and the rsil segments are only where
+  the runaway shows.
+- ".option gshunt=1e-12" also made the case converge. It changes nothing in
+  the stepping down to 1e-12 S, and the first Newton run still reported the
+  same singular nodes. It keeps 1e-12 S in the last solve, where the plain
+  run has 0. So the failure lies in that last solve. Newton started from the
+  1e-12 S solution, through .nodeset, converged at once with no shunt at all.
+- At the solution, the powered-down replica's nodes have 1e-8 to 7e-7 S to
+  the rest of the circuit. mt_erramp's clamp_gate_n has about 3e-11 S:
+  1e-12 S on every node moves it by 28 mV. Section 1's nodes have uS and
+  more. PSP adds only 1e-15 S from drain to source (PSP103_module.include),
+  and no gmin across its junctions. So when Newton cuts off every device
+  that touches such a node, almost nothing holds the node.
+
+Fix: the AC and supply decks of the system bench set "option rshunt=1e12",
+1e-12 S from every node to ground in every solve. This is the value at which
+gmin stepping already solves the circuit. Over the same 24 cases, every
+operating point then converged by dynamic gmin stepping, and no "singular
+matrix" appeared. At tt and 1.2 V the code stays 22. The printed figures are
+unchanged except the tail margin, 41.506 against 41.509 mV. The filter's
+responses differ by at most 2e-5 dB, and the supply response by 1e-4 dB at
+-90 dB. A circuit fix was not taken. Clamping each leakage-held node of the
+replica would take at least 14 more devices in the drawn core. It would
+leave out the nodes of mt_erramp and mt_comp and those of section 1. It
+would also not cure plain Newton: with 1 Gohm from each of 35 such replica
+nodes to VSS, the core alone converged by Newton in 4 of 36 runs, against 1
+of 36 without.
+
+The startup bench's deck had the same failure at ss_cold: its operating
+point at time zero, with EN low, failed in Newton, gmin and source stepping
+and went on from a transient one (sign-off run of the design before this
+note). The deck now sets the same option before its transient; at ss_cold
+its operating point converges by dynamic gmin stepping, and the bench prints
+start_us 2.790 us against 2.765 us and the overshoot 7.930 % against 7.932 %
+(``signoff sim`` at ss_cold, schematic replica), with the envelope at every
+step within 0.03 mV of the run before.

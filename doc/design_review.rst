@@ -278,9 +278,10 @@ sign-off run, the waveforms of failing mismatch samples, further dies drawn
 with another seed, the model and its bench, mt_cal with mutated copies and
 its flow, and a fresh clone tried as a new user would. The table gives the
 findings that the design has acted on so far, each with its fix and the run
-that covers it. The other findings of that reading (the amplitude loop, the
-centre accuracy under mismatch, the model's agreement, yield and noise, the
-first commands and the datasheet) are still open.
+that covers it, or, where the fix is not built yet, what stands. The other
+findings of that reading (the centre accuracy under mismatch, the model's
+agreement, yield and noise, the first commands and the datasheet) are still
+open.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +292,31 @@ first commands and the datasheet) are still open.
      - Failing case
      - Fix
      - Covered by, result
+   * - G1
+     - serious
+     - The mean-square detector gives 0.12 to 0.2 mV per mV of envelope, the
+       size of the loop's offsets and of the replica's DC offset: in ss_hot
+       mismatch sample 15 the loop's null lies below what a stopped replica
+       reads, the loop drives VBB 75 to 106 mV below VCM (never above
+       0.73 V) and stops the replica (CAL_ERR).
+     - Not built. A detector that samples I and Q at the comparator's edges,
+       whose reading cancels the replica's offsets, and a comparator behind
+       coupling capacitors (section 5); the records of design notes 21 and
+       23 corrected from these waveforms.
+     - Development runs of the detector (design note 26): 1.33 to 1.44 mV
+       per mV at the four corners, nominal dies. 7 of 30 ss_hot samples
+       still end with CAL_ERR in the design (pending list).
+   * - G2
+     - serious
+     - The integrator runs from OSC_EN, 32 cycles before KICK, and is kept
+       slow against windup; at ss_hot the envelope sags 25 to 42 % after
+       each up-step and the overshoot reaches 28.9 % (22.2 % at ff_cold).
+     - Not built. The integrator held until KICK and a start clamp in a
+       redesigned error amplifier (section 5).
+     - Development runs (design note 26): the built loop with only its
+       integrator held until KICK overshoots 22.4, 16.1, 25.2 and 26.1 % at
+       tt, ss_cold, ss_hot and ff_cold; amplitude_loop_overshoot stays
+       pending.
    * - G5
      - serious
      - The reset test held EN low for the whole run and read the outputs
@@ -309,6 +335,21 @@ first commands and the datasheet) are still open.
        5d0cead, 31f2ac9 and 33f3b18: no output unknown in 1,415 cycles on
        each of the three views; with the fault, 9 outputs unknown on the
        RTL, caught by logic_reset.
+   * - G6
+     - serious
+     - At tt and 1.32 V the supply deck's operating point was not solved
+       and went on from a transient one; the startup bench's did the same
+       at ss_cold.
+     - The small-signal decks of the system bench and the startup deck set
+       1e-12 S from every node to ground in every solve (design note 27).
+       The first commands of a new user stay open.
+     - Development decks over 24 cases at tt (1.08 to 1.32 V, codes 19 to
+       24): every operating point converged by gmin stepping; tt at 1.2 V
+       keeps code 22 with unchanged figures; startup at ss_cold without the
+       fallback (``signoff sim``, schematic); system bench at tt at 1.08 and
+       1.32 V, extracted core: codes 22 and 21, 2.005 and 2.003 MHz, every
+       small-signal operating point solved (doc/crossed_corners.rst,
+       section 6).
    * - G8
      - serious
      - ``.ci/run`` took 77.6 to 87.5 minutes on 8 cores. The model fault
@@ -329,3 +370,179 @@ first commands and the datasheet) are still open.
        (+0.15 to 0.33 %). The attempts before it took 42.7 minutes with KLU,
        which moved one sample's code (5d0cead), and 49.4 minutes without
        it on a slower machine (31f2ac9).
+   * - G11
+     - serious
+     - A die of another seed ends with CAL_ERR at every corner: its
+       replica's DC offsets (14 mV on Q) read as envelope in the detector
+       and shift the comparator's threshold, and the comparator stops
+       toggling after the loop has driven the envelope down.
+     - Not built: the same detector and comparator as G1.
+     - Not yet rerun.
+
+
+5 Plan of the amplitude loop
+============================
+
+This plan replaces the amplitude loop of findings G1, G2 and G11 of the
+review of the built design (murtrack design review, section 5). It was read
+by one reviewer with no part in it (section 6) and fixed as below. It is not
+built yet: the facts it rests on come from development decks of the
+startup bench's circuit (schematic replica, DAC, detector, error amplifier
+and comparator; not committed) and from the startup bench's sign-off
+waveforms of the built design.
+
+Facts the plan rests on
+-----------------------
+
+* VCM follows the code: 0.46 V at ff_cold code 0 to 0.86 V at ss_hot code
+  63 (operating points, development decks). A gain stage with its input at
+  VCM has no headroom at the top: an NMOS pair with PMOS diode loads of gain
+  2.1 at tt code 32 falls to 0.21 at ss_hot code 63.
+* The comparator's delay is 30 to 42 degrees of the oscillation at every
+  corner and code of the startup bench (built design, sign-off run), since
+  its bias follows the replica's.
+* The mean-square detector's followers work at a swing near n U_T, where a
+  follower with a constant sink reads a square law, not the peak.
+
+Loop
+----
+
+1. Comparator coupling. Each replica I output drives a 0.5 pF cap_cmim into
+   a node of the comparator's own. Transmission gates hold those nodes at
+   VCM until KICK; after KICK they float, and the gates' off conductance
+   (about 2 pA at 85 C) moves them by under 1 mV over a calibration. Nothing
+   else switches these nodes (design note 26).
+2. Replica damped until KICK. RUN, an SR latch set by KICK and reset while
+   OSC_EN is low, holds the integrator and VBB until KICK, VBB at the lower
+   clamp's level, about VCM - 0.3 V, where the steered pairs are off and the
+   clamp does not fight the hold (R9). KICK comes 96 reference cycles after
+   OSC_EN, so that the transient of the clamps' release, of the size of the
+   replica's offset, has decayed to about 6 % when the comparator's coupling
+   stores it (R8); this changes mt_cal and goes through its Icarus bench, its
+   reset test and the flow, and adds 2 us to the calibration.
+3. Comparator, mt_comp unchanged, on the coupled I nodes: its threshold is
+   its own offset and hysteresis, with the code-to-code change of the
+   replica's I offset after the storage (up to 17 % of it) in its budget.
+4. Detector: the replica's outputs sampled at the comparator's edges. Q is
+   at its peak where I crosses zero: at a rising OSC_CLK edge QN is high and
+   QP low, at a falling edge the reverse (R7). At each edge one floating
+   capacitor holds QN - QP (QP - QN at a falling edge) and one holds IP - IN
+   (IN - IP), and in the next half period the two are stacked in series
+   between VCM and the slave VPK, itself referenced to VCM. No
+   preamplifier (R1, R4). The sample is sqrt 2 A cos(phi - 45 degrees) for
+   the comparator's delay phi, 1.33 to 1.44 mV per mV of envelope in
+   development runs at the four corners. Every DC offset of the replica
+   cancels between the rising and the falling edge. VPK is cleared to VCM
+   until RUN (R6) and while no OSC_CLK edge has come for 2 us.
+5. Reference: VAMP, above VCM by an IREF copy through rsil (mt_dac's
+   resistor doubled), so that the set-point is near 30 mV at tt.
+6. Error amplifier: a PI amplifier from VPK and VAMP to VBB that works with
+   its inputs at VCM up to 0.86 V at 1.08 V, with a null within 2 mV, K_p
+   times the detector's gain of 2 to 3 (R2), a proportional range of at
+   least +-60 mV that does not rail, an integrator released by RUN and held
+   until the first sample reaches VAMP (a start clamp, R2), its capacitors
+   referenced to VCM, and its bias from IREF (R5). The attempts of design
+   note 26 fixed these figures; the block is designed against them before
+   the loop is closed.
+
+Budgets, to be shown by block runs
+----------------------------------
+
+* Detector gain: error signal at least 1 mV per mV of envelope and within
+  +-30 % over codes 0 to 63 and the four corners. A Q sample alone gave 0.70
+  to 0.84 mV per mV; the stacked I and Q samples give 1.33 to 1.44
+  (development runs, nominal dies, code 20, four corners).
+* Loop offset, 3-sigma, referred to the envelope, replica included, at most
+  a fifth of the set-point: the reference current and rsil, the error
+  amplifier's input devices and mirrors, charge injection of the switches,
+  each term listed (R5).
+* Comparator: 3-sigma offset plus half its hysteresis plus the untracked
+  change of the replica's I offset, below the least envelope after any code
+  step.
+* VBB ripple at the oscillation frequency below 10 mV; overshoot at most
+  20 % after start-up and after each step of the startup bench at the four
+  corners, beside a loop model from block-run gains.
+* Mismatch: 25-seed block runs at ff_cold and ss_hot at the codes each
+  search visits, then the mismatch records.
+
+6 Review of the amplitude-loop plan
+===================================
+
+The first version of the plan of section 5 was read by one reviewer with no
+part in it, given the requirements (architecture budgets of the amplitude
+loop, findings G1, G2, G11 and P1, P2, P4, P6) and the plan. The reviewer
+ran operating-point and DC runs of single devices at the four corners and a
+discrete-time model of the envelope loop with gains of its own estimate,
+and simulated no circuit. Its findings and their fixes in the plan are
+below; none is yet covered by a run of the built loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 40
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+   * - R1
+     - serious
+     - The preamplifier's tail followed the code: its gain spans 1.10 to
+       2.97 over codes 0 to 63 and the corners, beyond +-30 %, and the
+       error signal falls to 0.77 to 0.91 mV per mV at ss_hot code 0.
+     - No preamplifier; the I and Q samples of each edge are stacked.
+   * - R2
+     - serious
+     - Alternating shares of 0.2 pF into 0.8 pF set complex loop poles of
+       radius 0.89 a half period; with K_p about 25 the loop model rings
+       (about 70 % overshoot at ff_cold), and start-up with VBB at its top
+       overshoots 78 to 257 %.
+     - K_p times the detector gain of 2 to 3 and a start clamp; the error
+       amplifiers tried in development runs overshot by 13 to over 100 %
+       (design note 26), so the error amplifier is designed as a block
+       first.
+   * - R3
+     - serious
+     - Alternating rising and falling samples leave 0.22 G a peak to peak on
+       the detector for an offset a, 54 to 81 mV of VBB ripple at a
+       3-sigma preamplifier offset.
+     - No preamplifier ahead of the samples, the replica's offsets
+       cancelled by the sampling, and a VBB pole filtering at the
+       oscillation frequency; development runs with alternating shares
+       showed 13 to 66 mV of VBB ripple with the built error amplifier and
+       1 to 7 mV with a pole on VBB.
+   * - R4
+     - serious
+     - A PMOS pair after a PMOS-diode-loaded preamplifier has 0.046 V for
+       its tail against 0.124 V needed at ss_cold.
+     - No preamplifier; the error amplifier's input stage is designed for
+       inputs at VCM (design note 26).
+   * - R5
+     - moderate
+     - Loop offset underestimated: the reference pair alone 4.3 mV
+       3-sigma referred to the envelope, the error amplifier's bleed
+       mirrors 1.3 to 1.6 mV sigma, 5.4 mV in all against 4.6 mV at
+       ff_cold.
+     - No reference pair (VAMP against VPK); no bleed mirrors; every term
+       in the budget.
+   * - R6
+     - moderate
+     - Samples undefined before the first edge: stale values of 30 to 50 mV
+       drive VBB down and the kick decays.
+     - VPK cleared to VCM until RUN and when no edge comes for 2 us (built
+       in the development decks: the detector reads no envelope at KICK).
+   * - R7
+     - moderate
+     - The inverting preamplifier put the low samples on VPK: positive
+       feedback.
+     - No preamplifier; QN is high at the rising edge.
+   * - R8
+     - moderate
+     - At ss_hot code 32 the clamps' release transient decays with
+       1.07 us, so 39 % of it is stored at KICK; with the code-to-code
+       drift, up to 6.6 mV reaches the comparator of the G11 die.
+     - KICK 96 cycles after OSC_EN (about 6 % left); the drift in the
+       comparator's budget.
+   * - R9
+     - minor
+     - VBB held at VSS fights clamp_low, 28 to 37 uA for 1 us.
+     - VBB held at the clamp's level.

@@ -183,9 +183,11 @@ amplitude below the comparator's threshold and offset with the trim at its
 top, does not occur at ss_hot: with VBB at its clamp the extracted replica
 keeps a net negative conductance up to code 63, and its least, at code 63,
 is -2.5 uS against a loss of 68 uS in section 1 (replica_g_top_worst_us of
-the bench). Design note 23 records the development decks that traced
-the samples' failure to the amplitude loop's dynamics after an up-step, which
-the model leaves out. Its yield of 100 % at ss_hot is therefore optimistic
+the bench). Design notes 21 and 23 trace the samples' failure to the
+amplitude loop's offsets: its detector's gain is of the size of those offsets
+and of the replica's DC offset, so the loop's null lies below what a stopped
+replica reads (murtrack design review, section 5, finding G1), which the
+model leaves out. Its yield of 100 % at ss_hot is therefore optimistic
 against the transistors, and stands in the pending list as the project item
 model_loop_dynamics.
 
@@ -195,8 +197,9 @@ model_loop_dynamics.
 The model leaves out the items below, each of which its agreement with the
 transistors above covers only as far as those runs reach.
 
-- The amplitude loop's dynamics: the peak detector's hold, the PI
-  integrator and their response to a code step (section 4).
+- The amplitude loop's offsets (detector, error amplifier, comparator and
+  the replica's DC offset) and its dynamics: the peak detector's hold, the
+  PI integrator and their response to a code step (section 4).
 - The replica's frequency is its small-signal resonance with the trim at its
   top, not the regulated oscillation at its set-point. The compression at 30
   to 40 mV is below 0.5 % by design, and the model's codes agree with the

@@ -69,3 +69,12 @@ def test_garbled_data_fails(tmp_path):
     (tmp_path / "startup.dat").write_text("0 0 0 0\n1e-9 x 1e-9 0\n")
     code, figures = run(tmp_path)
     assert code != 0 and not figures
+
+
+def test_startup_deck_shunts_every_node_before_its_transient():
+    # design note 27: without 1e-12 S on every node the initial operating point
+    # at ss_cold fell back to a transient one
+    deck = (SCRIPT.parent / "startup.sp").read_text()
+    control = deck[deck.index(".control"):]
+    assert "option rshunt=1e12" in control
+    assert control.index("option rshunt=1e12") < control.index("\ntran ")

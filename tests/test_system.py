@@ -114,3 +114,31 @@ def test_idle_current_without_its_window_fails():
     time = np.linspace(0, 12e-6, 1201)
     with pytest.raises(measure.MeasureError):
         system.idle_current_ma(time, np.full_like(time, -1e-3), 10e-6)
+
+
+# ---------------------------------------------------------------------------
+# Small-signal decks
+# ---------------------------------------------------------------------------
+
+def test_small_signal_decks_shunt_every_node_before_their_operating_point(tmp_path, monkeypatch):
+    # design note 27: the operating point with the replica powered down needs
+    # the 1e-12 S floor of gmin stepping in every solve
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "mt_core_flat.spice"))
+    decks = {}
+
+    def capture(folder, name, text, small_signal=False):
+        decks[name] = (text, small_signal)
+        if name == "supply":
+            raise measure.MeasureError("captured")
+
+    monkeypatch.setattr(system, "ngspice", capture)
+    with pytest.raises(measure.MeasureError, match="captured"):
+        system.frequency_runs(tmp_path, 22)
+    assert set(decks) == {"ac", "supply"}
+    for name, first in (("ac", "\nop\n"), ("supply", "\nnoise ")):
+        text, small_signal = decks[name]
+        assert small_signal
+        control = text[text.index(".control"):]
+        assert system.OP_SHUNT in control
+        assert control.index(system.OP_SHUNT) < control.index(first)

@@ -98,13 +98,16 @@ schematic and model views at every corner.
 
 Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted
 core) has every centre inside 1.991 to 2.081 MHz, but 7 samples end with
-CAL_ERR: the replica stops after an up-step at codes 56 to 62 (design note
+CAL_ERR: the replica stops after an up-step at codes 56 to 62, because the
+amplitude detector's gain is the size of the loop's offsets and of the
+replica's DC offset, so that the loop itself stops the replica (design note
 21). The model, whose failure mode is a replica amplitude below the
 comparator's threshold with the trim at its top, finds none of these
-failures: the samples' replica stops through the amplitude loop's dynamics
-after an up-step, which the model leaves out (design note 23), so its yield
+failures, since it leaves out those offsets (design note 23), so its yield
 at ss_hot is optimistic. Three crossed corners of doc/crossed_corners.rst
-miss the overshoot row. All three stand in the pending list.
+miss the overshoot row. All three stand in the pending list. A redesigned
+amplitude loop is planned and reviewed (doc/design_review.rst, sections 5
+and 6) and under development (design note 26); it is not in the design.
 
 ## Commands
 

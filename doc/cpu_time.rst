@@ -19,8 +19,13 @@ the sign-off report (report.json).
 
 The table lists the clean-clone runs of ``.ci/run``, each with its wall
 time, the CPU time that ``/usr/bin/time`` gave for it, and signoff's seconds
-for the rows and for the planted faults of the filter. The last three are
-the attempts at the 45 minutes, and the last one meets them.
+for the rows and for the planted faults of the filter. 5d0cead, 31f2ac9 and
+33f3b18 are the attempts at the 45 minutes, and 33f3b18 meets them. 22b05bc
+changed no bench but for the shunt of the small-signal and startup decks
+(design note 27), and took 55.7 minutes: every run of section 2 took longer,
+the model runs 34 to 39 % and the system runs 2 to 39 %, while the
+small-signal decks of the system run at tt took 19 s as before, and three
+development simulations ran beside it during its first 4 minutes.
 
 ========= ======= ======= ====== ====== =========================================
 commit    minutes CPU-min rows s faults s change
@@ -34,6 +39,8 @@ commit    minutes CPU-min rows s faults s change
                                         packages fetched only when missing
 33f3b18   43.7    284     2,437  152    model fault on the nominal die's
                                         centre, a bench of block runs at tt
+22b05bc   55.7    349     3,097  208    1e-12 S shunt in the small-signal and
+                                        startup decks
 ========= ======= ======= ====== ====== =========================================
 
 None of the changes drops a corner, sample, row or fault. The figures were
@@ -69,7 +76,7 @@ took 6.4 and 7.7 minutes, and the flow 6.3 and 7.1.
 ============
 
 The table lists the minutes of each run of the murtrack configuration in
-the three clean-clone runs. In each, the rows end when the model bench does.
+the clean-clone runs. In each, the rows end when the model bench does.
 signoff starts the benches in the order of the rows that name them, so the
 model's four runs wait for the 14 system runs and the startup runs and
 start 19 to 22 minutes into the rows. A development calculation of that
@@ -77,41 +84,41 @@ schedule, processor sharing on 8 cores with the minutes of each run of
 5d0cead, ends the rows no sooner with 9, 10, 12 or 16 jobs at a time than
 with signoff's 8.
 
-================================ ========== ========== ==========
-run                              5d0cead    31f2ac9    33f3b18
-================================ ========== ========== ==========
-system tt                        11.9       11.9       12.4
-system ss_cold                   12.1       15.8       14.7
-system ss_hot                    11.4       11.8       12.2
-system ff_cold                   11.9       14.1       12.9
-system ss_cold at 1.32 V         11.3       17.2       15.6
-system sample 1                  9.9        12.1       12.7
-system sample 2                  9.4        10.3       10.6
-system sample 3                  9.5        10.2       10.7
-system sample 4                  9.8        10.9       11.1
-system sample 5                  9.3        11.9       11.3
-system sample 6                  9.7        11.0       10.8
-system sample 7                  9.0        11.3       10.6
-system sample 8                  9.1        10.7       10.3
-system sample 9                  9.6        10.8       10.2
-system sample 10                 9.6        12.1       11.9
-startup tt                       4.5        4.2        4.6
-startup ss_cold                  4.1        3.8        3.8
-startup ss_hot                   3.4        3.5        3.7
-startup ff_cold                  6.2        6.9        6.4
-cmfb tt                          0.1        0.1        0.1
-cmfb ss_cold                     0.1        0.1        0.1
-cmfb ss_hot                      0.1        0.1        0.1
-cmfb ff_cold                     0.0        0.1        0.1
-model tt                         15.0       18.3       16.8
-model ss_cold                    16.3       20.8       19.0
-model ss_hot                     14.4       18.1       16.9
-model ff_cold                    15.7       20.1       18.0
-model_dies tt                    6.4        7.7        \-
-model_centre tt                  \-         \-         3.2
-logic tt                         0.2        0.2        0.2
-flow (two cores)                 6.3        7.1        6.3
-================================ ========== ========== ==========
+================================ ========== ========== ========== ==========
+run                              5d0cead    31f2ac9    33f3b18    22b05bc
+================================ ========== ========== ========== ==========
+system tt                        11.9       11.9       12.4       14.1
+system ss_cold                   12.1       15.8       14.7       16.8
+system ss_hot                    11.4       11.8       12.2       13.3
+system ff_cold                   11.9       14.1       12.9       14.7
+system ss_cold at 1.32 V         11.3       17.2       15.6       21.2
+system sample 1                  9.9        12.1       12.7       13.3
+system sample 2                  9.4        10.3       10.6       11.0
+system sample 3                  9.5        10.2       10.7       10.9
+system sample 4                  9.8        10.9       11.1       11.4
+system sample 5                  9.3        11.9       11.3       14.3
+system sample 6                  9.7        11.0       10.8       15.0
+system sample 7                  9.0        11.3       10.6       14.3
+system sample 8                  9.1        10.7       10.3       13.6
+system sample 9                  9.6        10.8       10.2       14.2
+system sample 10                 9.6        12.1       11.9       15.8
+startup tt                       4.5        4.2        4.6        5.7
+startup ss_cold                  4.1        3.8        3.8        5.0
+startup ss_hot                   3.4        3.5        3.7        4.3
+startup ff_cold                  6.2        6.9        6.4        8.4
+cmfb tt                          0.1        0.1        0.1        0.1
+cmfb ss_cold                     0.1        0.1        0.1        0.1
+cmfb ss_hot                      0.1        0.1        0.1        0.1
+cmfb ff_cold                     0.0        0.1        0.1        0.1
+model tt                         15.0       18.3       16.8       22.7
+model ss_cold                    16.3       20.8       19.0       26.5
+model ss_hot                     14.4       18.1       16.9       22.7
+model ff_cold                    15.7       20.1       18.0       24.2
+model_dies tt                    6.4        7.7        \-         \-
+model_centre tt                  \-         \-         3.2        3.9
+logic tt                         0.2        0.2        0.2        0.3
+flow (two cores)                 6.3        7.1        6.3        8.1
+================================ ========== ========== ========== ==========
 
 3 Calibration transient
 =======================

@@ -137,6 +137,48 @@ def supply_rejection_db(passband_gain_db, freq, outputs, ripple, target):
     return float(passband_gain_db - 20 * math.log10(worst / ripple))
 
 
+def loop_margins(freq, loop):
+    """Phase margin at the last unity crossing, gain margin, and that crossing's
+    frequency, of a loop gain T that is negative feedback at DC (T real and
+    above one at the first point of the sweep).
+
+    The phase is unwrapped from the first point, so that a crossing past
+    -180 degrees gives a negative phase margin. The gain margin is the least
+    distance below 0 dB of |T| wherever the phase passes an odd multiple of
+    180 degrees."""
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.size < 3 or freq.shape != loop.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs a rising frequency axis and one value a point")
+    level = decibels(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if level[0] <= 0 or abs(phase[0]) > 10:
+        raise MeasureError(f"the loop gain starts at {level[0]:.1f} dB and {phase[0]:.0f} degrees, "
+                           "not as negative feedback above unity")
+    if level[-1] >= 0:
+        raise MeasureError("the loop gain is still above unity at the end of the sweep")
+    down = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    last = down[-1]
+    unity = _crossing(freq[last], freq[last + 1], level[last], level[last + 1], 0.0)
+    margin = 180 + _at(freq, phase, last, unity)
+    turns = np.floor((phase + 180) / 360)
+    passes = np.nonzero(turns[:-1] != turns[1:])[0]
+    if not passes.size:
+        raise MeasureError("the phase never reaches -180 degrees within the sweep: no gain margin")
+    worst = -np.inf
+    for k in passes:
+        line = 360 * max(turns[k], turns[k + 1]) - 180
+        share = (line - phase[k]) / (phase[k + 1] - phase[k])
+        worst = max(worst, level[k] + share * (level[k + 1] - level[k]))
+    return float(margin), float(-worst), float(unity)
+
+
+def _at(freq, values, k, target):
+    """Value at `target` between points k and k + 1, on log frequency."""
+    share = (math.log(target) - math.log(freq[k])) / (math.log(freq[k + 1]) - math.log(freq[k]))
+    return values[k] + share * (values[k + 1] - values[k])
+
+
 # ---------------------------------------------------------------------------
 # Time signals
 # ---------------------------------------------------------------------------
@@ -166,6 +208,32 @@ def mean_between(time, signal, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, signal)
     return float(np.trapezoid(values, points) / (stop - start))
+
+
+def peak_to_peak(time, signal, start, stop):
+    """Largest minus smallest value of a signal over a window."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds too few points")
+    return float(np.ptp(signal[inside]))
+
+
+def tone_phasor(time, signal, freq, start, stop):
+    """Complex amplitude A exp(j phi) of the component A cos(2 pi freq t + phi)
+    of a signal, over a window of whole periods."""
+    periods = (stop - start) * freq
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
+    if ((time >= start) & (time <= stop)).sum() < 20 * round(periods):
+        raise MeasureError("the window holds fewer than 20 points a period")
+    grid = np.linspace(start, stop, 200 * int(round(periods)) + 1)
+    values = np.interp(grid, time, signal)
+    turning = np.exp(-2j * math.pi * freq * grid)
+    return complex(2 * np.trapezoid(values * turning, grid) / (stop - start))
 
 
 def code_from_levels(levels, vdd):

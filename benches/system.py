@@ -364,6 +364,82 @@ wrdata supply.dat {outputs}
     }
 
 
+# ---------------------------------------------------------------------------
+# Tones in a transient at the calibrated code
+# ---------------------------------------------------------------------------
+# The AC runs linearise the filter about its operating point. A transient
+# with tones shows whether the filter stays there: the common-mode swing of
+# section 1 and of the outputs once settled, and the gains at +2.0 and
+# -2.0 MHz by lock-in over whole periods.
+TONE = 10e-3
+TONE_ENABLE = 0.5e-6
+TONE_WINDOW = (4.0e-6, 6.0e-6)
+SECTION_ONE = ("xdut.m_pi", "xdut.m_ni", "xdut.m_pq", "xdut.m_nq")
+
+
+def tone_sources(image):
+    """Tones of TONE on each input pin through 1 kohm, from rest: Q lags I by
+    a quarter period (wanted) or leads it (image), and starts at a zero
+    crossing so that no source steps."""
+    period = 1 / CENTRE
+    delay_q = (0.75 if image else 0.25) * period
+    lines = []
+    for name, node, amplitude, delay in (("PI", "INP_I", TONE, 0), ("NI", "INN_I", -TONE, 0),
+                                         ("PQ", "INP_Q", TONE, delay_q), ("NQ", "INN_Q", -TONE, delay_q)):
+        lines.append(f"VT{name} T{name} VCM sin(0 {amplitude:g} {CENTRE:g} {delay:g} 0 0)")
+        lines.append(f"RT{name} T{name} {node} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def tone_run(folder, code, image):
+    """One transient of the whole filter from EN rising, code frozen, tones on."""
+    name = "image" if image else "tones"
+    levels = [f"VC{bit} CS{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}\nRC{bit} CS{bit} CODE{bit} 1k"
+              for bit in range(6)]
+    nodes = [f"v({node})" for node in SECTION_ONE + OUTPUTS]
+    text = head(f"* murtrack {name} at the calibrated code") + "VDDS VDD 0 {vdd}\n" + DUT + f"""
+VEN ENS 0 pwl(0 0 {TONE_ENABLE:g} 0 {TONE_ENABLE + 1e-9:g} {{vdd}})
+REN ENS EN 1k
+VOSC OSC_EN 0 0
+VKICK KICK 0 0
+""" + "\n".join(levels) + "\n" + tone_sources(image) + f"""
+.control
+set num_threads=1
+{OP_SHUNT}
+save {" ".join(nodes)}
+tran 1n {TONE_WINDOW[1]:g} 0 1n
+wrdata {name}.dat {" ".join(nodes)}
+.endc
+.end
+"""
+    ngspice(folder, name, text)
+    time, traces = measure.read_real(folder / f"{name}.dat", len(nodes))
+    return time, dict(zip(SECTION_ONE + OUTPUTS, traces))
+
+
+def tone_figures(runs):
+    """Common-mode swings and tone gains of the wanted and image runs."""
+    start, stop = TONE_WINDOW
+    section, outputs, phasors = [], [], {}
+    for name, (time, trace) in runs.items():
+        for pins, swings in (((SECTION_ONE[:2], SECTION_ONE[2:]), section), ((OUTPUTS[:2], OUTPUTS[2:]), outputs)):
+            for plus, minus in pins:
+                swings.append(measure.peak_to_peak(time, (trace[plus] + trace[minus]) / 2, start, stop))
+        phasors[name] = [measure.tone_phasor(time, trace[plus] - trace[minus], CENTRE, start, stop)
+                         for plus, minus in (OUTPUTS[:2], OUTPUTS[2:])]
+    gains = [abs(wanted) / abs(image) for wanted, image in zip(phasors["tones"], phasors["image"])]
+    return {
+        "cm_swing_mv": 1e3 * max(section),
+        "out_cm_swing_mv": 1e3 * max(outputs),
+        "tone_gain_db": 20 * np.log10(abs(phasors["tones"][0]) / (2 * TONE)),
+        "tone_irr_db": 20 * np.log10(min(gains)),
+    }
+
+
+def tone_runs(folder, code):
+    return tone_figures({name: tone_run(folder, code, name == "image") for name in ("tones", "image")})
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -372,6 +448,8 @@ def main():
     whole = not os.environ.get("SIGNOFF_SEED")
     figures = calibrate(folder, vdd, whole)
     figures |= frequency_runs(folder, figures["code"])
+    if whole:
+        figures |= tone_runs(folder, figures["code"])
     measure.print_figures(figures)
 
 

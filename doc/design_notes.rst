@@ -14,7 +14,8 @@ corners; their figures are schematic unless a note names the extracted core.
 Notes 21 to 23 come from the mismatch record at ss_hot and the model, and
 notes 24 and 25 from the reset test and the run time of the calibration
 transient, note 26 from the development runs of the redesigned amplitude
-loop, and note 27 from the operating points of review finding G6.
+loop, note 27 from the operating points of review finding G6, and note 28
+from the common-mode loops of a section.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -556,3 +557,41 @@ its operating point converges by dynamic gmin stepping, and the bench prints
 start_us 2.790 us against 2.765 us and the overshoot 7.930 % against 7.932 %
 (``signoff sim`` at ss_cold, schematic replica), with the envelope at every
 step within 0.03 mV of the run before.
+
+28 Common-mode loops of a section oscillating
+=============================================
+
+A transient of the whole filter at its calibrated code (system bench, tone
+runs, extracted core, design of commit 56d8974) showed section 1's common
+mode swinging 535 mV peak to peak at tt, 347 mV at ss_cold and 541 mV at
+ff_cold from EN rising, with the outputs' common mode following at 119 to
+184 mV. Only ss_hot settled (0.83 mV). In that state the tones read a gain
+at +2.0 MHz of 1.80 dB at tt and -0.19 dB at ff_cold, against 6.27 and
+6.08 dB by AC, and an image rejection of 20.1 dB at ff_cold. The AC, noise
+and supply figures describe the filter about an operating point that it
+does not stay at.
+
+The cmfb bench had passed with 131 degrees for two reasons. Its current
+ratio of Tian's method, the CMO-side over the CMI-side current of the
+probe, carried a minus sign. That form reads -1 for a passive break whose
+two sides are equal, and it is right only where the CMI side's impedance
+is far above the CMO side's. At the break between the CM amplifier's
+output (the 137 uS diode MCP) and the load gates (3.5 pF of PMOS gate) the
+two sides are comparable above a few MHz, so the loop gain there was
+wrong. The bench also read the phase at the first unity crossing. On a
+loop of known gain the deck's formula now returns the loop gain to 1e-6
+(tests/test_cmfb_post.py), and the margins come from the last unity
+crossing, with the gain margin at every crossing of -180 degrees. The
+corrected bench gives 4.7 degrees and 2.0 dB at tt and -6.7 degrees and
+-2.1 dB at ff_cold (code 20, node load 20 fF, schematic).
+
+The loop has two poles a few MHz apart: the outputs, each with its 0.5 pF
+capacitor and the devices on it, and the load gates, 3.5 pF on the diode
+MCP, near 5.6 MHz at tt and code 20 by the operating point. With the
+outputs' capacitors to VSS the loop crossed unity at 6 to 34 MHz over the
+corners and loads, above both. The I and Q loops
+of a section couple through the g_t pairs, whose tails conduct 41 uS from
+drain to source (tt, code 20) against about 25 uS of a node's own
+common-mode conductance, so where the I and Q common modes move apart a
+node's conductance is negative and damps nothing.
+

@@ -139,6 +139,134 @@ def test_code_from_a_level_in_between_fails():
 
 
 # ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+LOOP_SWEEP = np.logspace(3, 10, 2801)
+
+
+def three_poles(freq, gain, poles):
+    return gain / np.prod([1 + 1j * freq / pole for pole in poles], axis=0)
+
+
+def exact_margins(gain, poles):
+    """Unity and -180 degree frequencies of a three-pole loop by bisection."""
+    def solve(function, low, high):
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if function(middle) > 0 else (low, middle)
+        return low
+    magnitude = lambda f: gain / math.prod(math.hypot(1, f / pole) for pole in poles)
+    lag = lambda f: sum(math.degrees(math.atan(f / pole)) for pole in poles)
+    unity = solve(lambda f: magnitude(f) - 1, 1e3, 1e10)
+    turn = solve(lambda f: 180 - lag(f), 1e3, 1e10)
+    return 180 - lag(unity), -20 * math.log10(magnitude(turn)), unity
+
+
+@pytest.mark.parametrize("gain, poles", [(100, (1e5, 10e6, 30e6)), (100, (1e5, 2e6, 3e6))])
+def test_loop_margins_of_three_poles(gain, poles):
+    margin, gain_margin, unity = measure.loop_margins(LOOP_SWEEP, three_poles(LOOP_SWEEP, gain, poles))
+    expected = exact_margins(gain, poles)
+    assert margin == pytest.approx(expected[0], abs=0.2)
+    assert gain_margin == pytest.approx(expected[1], abs=0.05)
+    assert unity == pytest.approx(expected[2], rel=2e-3)
+
+
+def test_loop_crossing_past_minus_180_has_a_negative_margin():
+    margin, gain_margin, _ = measure.loop_margins(LOOP_SWEEP, three_poles(LOOP_SWEEP, 100, (1e5, 2e6, 3e6)))
+    assert margin < 0 and gain_margin < 0
+
+
+def test_loop_margin_is_taken_at_the_last_unity_crossing():
+    # one pole crossing unity near 3 MHz, then a resonance at 15 MHz that rises
+    # above unity again: the margin is the resonance's, not the first crossing's
+    resonance = lambda f: 1 / (1 - (f / 15e6) ** 2 + 1j * f / 15e6 / 10)
+    loop = 30 / (1 + 1j * LOOP_SWEEP / 1e5) * resonance(LOOP_SWEEP)
+    margin, _, unity = measure.loop_margins(LOOP_SWEEP, loop)
+    assert unity > 15e6
+    lag = math.degrees(math.atan(unity / 1e5)) + math.degrees(
+        math.atan2(unity / 15e6 / 10, 1 - (unity / 15e6) ** 2))
+    assert margin == pytest.approx(180 - lag, abs=0.5)
+    assert margin < 10
+
+
+def test_positive_feedback_at_dc_fails():
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.loop_margins(LOOP_SWEEP, -three_poles(LOOP_SWEEP, 100, (1e5, 10e6, 30e6)))
+
+
+def test_loop_gain_below_unity_at_dc_fails():
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.loop_margins(LOOP_SWEEP, three_poles(LOOP_SWEEP, 0.5, (1e5, 10e6, 30e6)))
+
+
+def test_loop_above_unity_at_the_end_of_the_sweep_fails():
+    short = np.logspace(3, 6, 301)
+    with pytest.raises(measure.MeasureError, match="end of the sweep"):
+        measure.loop_margins(short, three_poles(short, 100, (1e5, 10e6, 30e6)))
+
+
+def test_loop_that_never_turns_180_degrees_fails():
+    with pytest.raises(measure.MeasureError, match="-180"):
+        measure.loop_margins(LOOP_SWEEP, 100 / (1 + 1j * LOOP_SWEEP / 1e5))
+
+
+def test_loop_of_another_length_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(LOOP_SWEEP, three_poles(LOOP_SWEEP, 100, (1e5, 10e6, 30e6))[:-1])
+
+
+# ---------------------------------------------------------------------------
+# Tones
+# ---------------------------------------------------------------------------
+
+def uneven_time(stop, points):
+    steps = 1 + 0.8 * np.sin(np.arange(points))
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+def test_tone_phasor_known_amplitude_and_phase():
+    time = uneven_time(6e-6, 30000)
+    signal = 0.3 * np.cos(2 * math.pi * 2e6 * time + 0.4) + 0.1 + 0.05 * np.cos(2 * math.pi * 4e6 * time)
+    phasor = measure.tone_phasor(time, signal, 2e6, 2e-6, 4e-6)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_tone_phasor_of_a_sine_lags_by_90_degrees():
+    time = np.linspace(0, 4e-6, 8001)
+    phasor = measure.tone_phasor(time, np.sin(2 * math.pi * 2e6 * time), 2e6, 1e-6, 3e-6)
+    assert abs(phasor) == pytest.approx(1.0, rel=1e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(-90.0, abs=0.1)
+
+
+@pytest.mark.parametrize("start, stop", [(1e-6, 2.3e-6), (3e-6, 5e-6), (-1e-6, 1e-6)])
+def test_tone_window_not_whole_periods_or_outside_the_run_fails(start, stop):
+    time = np.linspace(0, 4e-6, 8001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, np.sin(2 * math.pi * 2e6 * time), 2e6, start, stop)
+
+
+def test_tone_of_too_few_points_fails():
+    time = np.linspace(0, 4e-6, 41)
+    with pytest.raises(measure.MeasureError, match="20 points"):
+        measure.tone_phasor(time, np.sin(2 * math.pi * 2e6 * time), 2e6, 1e-6, 3e-6)
+
+
+def test_peak_to_peak_of_a_window():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = 0.6 + 0.002 * np.sin(2 * math.pi * 10e6 * time) + 0.1 * (time > 3.5e-6)
+    assert measure.peak_to_peak(time, signal, 1e-6, 3e-6) == pytest.approx(0.004, rel=1e-3)
+    assert measure.peak_to_peak(time, signal, 3e-6, 4e-6) == pytest.approx(0.104, rel=1e-3)
+
+
+def test_peak_to_peak_outside_the_run_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, np.zeros_like(time), 3e-6, 5e-6)
+
+
+# ---------------------------------------------------------------------------
 # Oscillator envelope
 # ---------------------------------------------------------------------------
 

@@ -142,3 +142,67 @@ def test_small_signal_decks_shunt_every_node_before_their_operating_point(tmp_pa
         control = text[text.index(".control"):]
         assert system.OP_SHUNT in control
         assert control.index(system.OP_SHUNT) < control.index(first)
+
+
+# ---------------------------------------------------------------------------
+# Tones at the calibrated code
+# ---------------------------------------------------------------------------
+
+def tone_run(gain_i, gain_q, section_swing=0.0, output_swing=0.0, phase=0.3):
+    """Traces of one transient: section-1 pins with a common-mode ripple of
+    `section_swing` peak to peak at 10 MHz, outputs carrying gain_i and
+    gain_q times the differential source amplitude on I and Q."""
+    time = np.linspace(0, 6e-6, 24001)
+    omega = 2 * np.pi * system.CENTRE
+    ripple = lambda swing: 0.6 + swing / 2 * np.sin(2 * np.pi * 10e6 * time)
+    differential = 2 * system.TONE
+    traces = {}
+    for pins, gain, shift in ((system.SECTION_ONE[:2], 1.0, 0), (system.SECTION_ONE[2:], 1.0, -np.pi / 2)):
+        half = gain * differential / 2 * np.sin(omega * time + shift)
+        traces[pins[0]], traces[pins[1]] = ripple(section_swing) + half, ripple(section_swing) - half
+    for pins, gain, shift in ((system.OUTPUTS[:2], gain_i, phase), (system.OUTPUTS[2:], gain_q, phase - np.pi / 2)):
+        half = gain * differential / 2 * np.sin(omega * time + shift)
+        traces[pins[0]], traces[pins[1]] = ripple(output_swing) + half, ripple(output_swing) - half
+    return time, traces
+
+
+def test_tone_figures_known_answer():
+    figures = system.tone_figures({"tones": tone_run(2.0, 1.9, section_swing=0.3e-3, output_swing=0.1e-3),
+                                   "image": tone_run(0.1, 0.05)})
+    assert figures["tone_gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+    assert figures["tone_irr_db"] == pytest.approx(20 * np.log10(2.0 / 0.1), abs=0.01)
+    assert figures["cm_swing_mv"] == pytest.approx(0.3, rel=0.01)
+    assert figures["out_cm_swing_mv"] == pytest.approx(0.1, rel=0.01)
+
+
+@pytest.mark.parametrize("image_i, image_q", [(0.1, 0.05), (0.05, 0.1)])
+def test_tone_rejection_takes_the_worse_output_in_either_order(image_i, image_q):
+    figures = system.tone_figures({"tones": tone_run(2.0, 2.0), "image": tone_run(image_i, image_q)})
+    assert figures["tone_irr_db"] == pytest.approx(20 * np.log10(2.0 / 0.1), abs=0.01)
+
+
+@pytest.mark.parametrize("swings", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_common_mode_swing_takes_the_worse_run_in_either_order(swings):
+    figures = system.tone_figures({"tones": tone_run(2.0, 2.0, section_swing=swings[0]),
+                                   "image": tone_run(0.1, 0.1, section_swing=swings[1])})
+    assert figures["cm_swing_mv"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_tone_run_ending_before_its_window_fails():
+    time, traces = tone_run(2.0, 2.0)
+    short = time < 5e-6
+    cut = (time[short], {name: trace[short] for name, trace in traces.items()})
+    with pytest.raises(measure.MeasureError):
+        system.tone_figures({"tones": cut, "image": tone_run(0.1, 0.1)})
+
+
+def test_tone_sources_start_at_rest_with_q_a_quarter_period_late_or_three():
+    wanted, image = system.tone_sources(False), system.tone_sources(True)
+    period = 1 / system.CENTRE
+    for text, delay in ((wanted, 0.25 * period), (image, 0.75 * period)):
+        lines = {line.split()[0]: line for line in text.splitlines()}
+        for name in ("VTPQ", "VTNQ"):
+            assert f" {delay:g} 0 0)" in lines[name]
+        for name in ("VTPI", "VTNI"):
+            assert f"{system.CENTRE:g} 0 0 0)" in lines[name]
+        assert f"sin(0 {system.TONE:g} " in lines["VTPI"] and f"sin(0 {-system.TONE:g} " in lines["VTNI"]

@@ -29,10 +29,10 @@ XCI1 OUTP_I OUTN_I cap_cmim w=57.7u l=57.7u m=1
 XCI2 OUTN_I OUTP_I cap_cmim w=57.7u l=57.7u m=1
 XCQ1 OUTP_Q OUTN_Q cap_cmim w=57.7u l=57.7u m=1
 XCQ2 OUTN_Q OUTP_Q cap_cmim w=57.7u l=57.7u m=1
-XGPI OUTP_I VSS cap_cmim w=18.2u l=18.2u m=1
-XGNI OUTN_I VSS cap_cmim w=18.2u l=18.2u m=1
-XGPQ OUTP_Q VSS cap_cmim w=18.2u l=18.2u m=1
-XGNQ OUTN_Q VSS cap_cmim w=18.2u l=18.2u m=1
+XGPI OUTP_I CMI cap_cmim w=18.2u l=18.2u m=1
+XGNI OUTN_I CMI cap_cmim w=18.2u l=18.2u m=1
+XGPQ OUTP_Q CMQ cap_cmim w=18.2u l=18.2u m=1
+XGNQ OUTN_Q CMQ cap_cmim w=18.2u l=18.2u m=1
 
 * probe: series voltage and shunt current
 VPROBE CMI CMO dc 0 ac 1

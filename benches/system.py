@@ -28,7 +28,10 @@ HOLD = 0.2e-6
 IDLE_FROM = 1.0e-6
 IDLE_SPAN = 2.0e-6
 SAVED = ["v(EN)", "v(DONE)", "v(CAL_ERR)", "v(OSC_EN)", "v(OSC_CLK)", "v(KICK)", "i(VDDS)"] + [
-    f"v(CODE{bit})" for bit in range(6)]
+    f"v(CODE{bit})" for bit in range(6)] + [f"v(xdut.{node})" for node in ("rp_i", "rn_i", "rp_q", "rn_q")]
+# the replica's common mode is read over this window before DONE, 3 us
+# after the last code step, while the last count runs
+REPLICA_CM_SPAN = 2.0e-6
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +187,8 @@ wrdata cal.dat {" ".join(SAVED)}
 .end
 """
     ngspice(folder, "cal", text)
-    time, (en, done, error, osc_en, osc_clk, kick, supply, *bits) = measure.read_real(folder / "cal.dat", len(SAVED))
+    time, (en, done, error, osc_en, osc_clk, kick, supply, *rest) = measure.read_real(folder / "cal.dat", len(SAVED))
+    bits, (rp_i, rn_i, rp_q, rn_q) = rest[:6], rest[6:]
     t_en = measure.first_rising(time, en, vdd / 2)
     t_done = measure.first_rising(time, done, vdd / 2, t_en)
     # F10: the comparator's level at enable is no oscillation
@@ -198,6 +202,9 @@ wrdata cal.dat {" ".join(SAVED)}
         "first_edge_us": (first_edge - t_en) * 1e6,
         "code": measure.code_from_levels([bit[held][0] for bit in bits], vdd),
         "cal_err": int(error[held][0] > vdd / 2),
+        "replica_cm_swing_mv": 1e3 * max(
+            measure.peak_to_peak(time, (plus + minus) / 2, t_done - REPLICA_CM_SPAN, t_done)
+            for plus, minus in ((rp_i, rn_i), (rp_q, rn_q))),
     }
     if whole:
         figures["idd_ma"] = idle_current_ma(time, supply, t_done)

@@ -595,3 +595,39 @@ drain to source (tt, code 20) against about 25 uS of a node's own
 common-mode conductance, so where the I and Q common modes move apart a
 node's conductance is negative and damps nothing.
 
+Fix: the 0.5 pF common-mode capacitors of each node run from the outputs to
+the node's load gates (CM_I, CM_Q) in place of VSS. This is Miller
+compensation of the loop: the load gates take the dominant pole, and the
+outputs' pole moves above the crossover. The load gates carry no
+differential signal, so the filter's nodes still see 0.5 pF each. No device
+is added and the drawn core keeps its size; the capacitors' bottom plates
+join the CM_I and CM_Q tracks (DRC clean, LVS match). The corrected cmfb
+bench gives 64.7 to 85.9 degrees and 15.1 to 20.6 dB over the four corners,
+the three codes and both loads (schematic). The system bench on the
+extracted core (``signoff sim`` at the four corners) gives:
+
+- section 1's common mode 0.77 to 1.81 mV peak to peak and the outputs'
+  1.0 to 3.0 mV, the 4 MHz product of the tones;
+- the replica's common mode 2.2 to 2.7 mV peak to peak during the last
+  count at tt, ss_hot and ff_cold (a development run of the calibration);
+- a gain by tones of 6.16, 6.65, 4.74 and 6.00 dB at tt, ss_cold, ss_hot
+  and ff_cold, 0.06 to 0.19 dB below AC, and an image rejection by tones
+  within 0.18 dB of AC;
+- at tt, ss_cold and ff_cold the codes of the design before, and AC figures
+  within 0.01 dB and 0.01 %, with the supply rejection 1.8 to 2.1 dB higher;
+- a supply current after calibration 0.4 to 1.4 % higher than before. The
+  operating point with the replica off draws 0.6550 mA at tt and code 22
+  in both designs; the transient now settles to it, 0.6550 mA 20 us after
+  OSC_EN falls, where the oscillating loops had averaged lower.
+
+At ss_hot the search now ends at code 57 in place of 56. The replica's
+frequency at each trial code moved by at most 0.03 %. In the final
+comparison, code 57 lies 0.06 % fast of TARGET and code 56 0.55 % slow; the
+two counts tied before, and the lower code was held, while now 57 counts
+nearer. At code 56 the filter's AC figures equal those before the fix to
+0.006 dB. At code 57 the centre is 2.019 MHz and the image rejection
+26.9 dB, 0.13 dB under the stretch goal of 27 dB. The startup bench
+(schematic replica) moved by up to 1.5 points of overshoot, to 17.8 % at tt,
+8.6 % at ss_cold, 28.8 % at ss_hot and 23.7 % at ff_cold, the largest after
+the down-steps.
+

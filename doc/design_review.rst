@@ -378,6 +378,12 @@ open.
        toggling after the loop has driven the envelope down.
      - Not built: the same detector and comparator as G1.
      - Not yet rerun.
+   * - C1
+     - serious
+     - Section-1 common mode oscillated, 535 mV peak to peak at tt; the
+       cmfb bench's current ratio had the wrong sign.
+     - Common-mode capacitors to the load gates (design note 28).
+     - cmfb and tone rows.
 
 
 5 Plan of the amplitude loop

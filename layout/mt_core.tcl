@@ -384,10 +384,10 @@ proc cap_array {x0 y0 unit} {
     set kind(I2) {OUTN_I OUTP_I}
     set kind(Q1) {OUTP_Q OUTN_Q}
     set kind(Q2) {OUTN_Q OUTP_Q}
-    set kind(GPI) {OUTP_I VSS}
-    set kind(GNI) {OUTN_I VSS}
-    set kind(GPQ) {OUTP_Q VSS}
-    set kind(GNQ) {OUTN_Q VSS}
+    set kind(GPI) {OUTP_I CM_I}
+    set kind(GNI) {OUTN_I CM_I}
+    set kind(GPQ) {OUTP_Q CM_Q}
+    set kind(GNQ) {OUTN_Q CM_Q}
     set plan {
         {I1 Q1 I2 Q2 GPI}
         {Q2 I2 Q1 I1 GNI}

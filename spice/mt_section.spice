@@ -31,12 +31,14 @@ XCQ2B OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
 XCQ2C OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
 XCQ2D OUTN_Q OUTP_Q cap_cmim w={cside/2} l={cside/2} m=1
 
-* common-mode capacitors, 0.5 pF a node
-* Without them the common-mode loop of an unloaded node (section 1, the
-* replica) crosses unity near 40 MHz with little margin and rings.
-XGPI OUTP_I VSS cap_cmim w=18.2u l=18.2u m=1
-XGNI OUTN_I VSS cap_cmim w=18.2u l=18.2u m=1
-XGPQ OUTP_Q VSS cap_cmim w=18.2u l=18.2u m=1
-XGNQ OUTN_Q VSS cap_cmim w=18.2u l=18.2u m=1
+* common-mode Miller capacitors, 0.5 pF from each output to its load gates
+* The load gates (CM_I, CM_Q) carry no differential signal, so the filter
+* still sees 0.5 pF a node. Taken to VSS, the capacitors left the loop's
+* two poles, outputs and load gates, a few MHz apart, and the I and Q loops
+* oscillated together (design note 28).
+XGPI OUTP_I CM_I cap_cmim w=18.2u l=18.2u m=1
+XGNI OUTN_I CM_I cap_cmim w=18.2u l=18.2u m=1
+XGPQ OUTP_Q CM_Q cap_cmim w=18.2u l=18.2u m=1
+XGNQ OUTN_Q CM_Q cap_cmim w=18.2u l=18.2u m=1
 
 .ends mt_section

@@ -29,9 +29,10 @@ IDLE_FROM = 1.0e-6
 IDLE_SPAN = 2.0e-6
 SAVED = ["v(EN)", "v(DONE)", "v(CAL_ERR)", "v(OSC_EN)", "v(OSC_CLK)", "v(KICK)", "i(VDDS)"] + [
     f"v(CODE{bit})" for bit in range(6)] + [f"v(xdut.{node})" for node in ("rp_i", "rn_i", "rp_q", "rn_q")]
-# the replica's common mode is read over this window before DONE, 3 us
-# after the last code step, while the last count runs
+# the replica's common mode is read over the last count, 3 us after the last
+# code step, and ends before OSC_EN falls and the power-down clamps act
 REPLICA_CM_SPAN = 2.0e-6
+REPLICA_CM_GUARD = 20e-9
 
 
 # ---------------------------------------------------------------------------
@@ -124,8 +125,9 @@ def quadrature_inputs():
     return quadrature_sources(("INP_I", "INN_I", "INP_Q", "INN_Q"), 0.5, "1k")
 
 
-def frozen_code(code):
-    lines = [f"VEN ENS 0 {{vdd}}\nREN ENS EN 1k",
+def frozen_code(code, enable="{vdd}"):
+    """EN from `enable` through 1 kohm, the replica off and the code held."""
+    lines = [f"VEN ENS 0 {enable}\nREN ENS EN 1k",
              "VOSC OSC_EN 0 0\nVKICK KICK 0 0"]
     for bit in range(6):
         level = "{vdd}" if code >> bit & 1 else "0"
@@ -202,13 +204,20 @@ wrdata cal.dat {" ".join(SAVED)}
         "first_edge_us": (first_edge - t_en) * 1e6,
         "code": measure.code_from_levels([bit[held][0] for bit in bits], vdd),
         "cal_err": int(error[held][0] > vdd / 2),
-        "replica_cm_swing_mv": 1e3 * max(
-            measure.peak_to_peak(time, (plus + minus) / 2, t_done - REPLICA_CM_SPAN, t_done)
-            for plus, minus in ((rp_i, rn_i), (rp_q, rn_q))),
+        "replica_cm_swing_mv": replica_cm_swing_mv(time, osc_en, ((rp_i, rn_i), (rp_q, rn_q)), vdd, t_kick),
     }
     if whole:
         figures["idd_ma"] = idle_current_ma(time, supply, t_done)
     return figures
+
+
+def replica_cm_swing_mv(time, osc_en, pairs, vdd, after):
+    """Largest common-mode swing of the replica's output pairs, peak to peak
+    in mV, over REPLICA_CM_SPAN ending REPLICA_CM_GUARD before OSC_EN falls."""
+    t_off = measure.first_rising(time, -osc_en, -vdd / 2, after)
+    stop = t_off - REPLICA_CM_GUARD
+    return 1e3 * max(measure.peak_to_peak(time, (plus + minus) / 2, stop - REPLICA_CM_SPAN, stop)
+                     for plus, minus in pairs)
 
 
 def idle_current_ma(time, supply, t_done):
@@ -400,16 +409,11 @@ def tone_sources(image):
 
 def tone_run(folder, code, image):
     """One transient of the whole filter from EN rising, code frozen, tones on."""
-    name = "image" if image else "tones"
-    levels = [f"VC{bit} CS{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}\nRC{bit} CS{bit} CODE{bit} 1k"
-              for bit in range(6)]
+    name = "tone_image" if image else "tone_wanted"
     nodes = [f"v({node})" for node in SECTION_ONE + OUTPUTS]
-    text = head(f"* murtrack {name} at the calibrated code") + "VDDS VDD 0 {vdd}\n" + DUT + f"""
-VEN ENS 0 pwl(0 0 {TONE_ENABLE:g} 0 {TONE_ENABLE + 1e-9:g} {{vdd}})
-REN ENS EN 1k
-VOSC OSC_EN 0 0
-VKICK KICK 0 0
-""" + "\n".join(levels) + "\n" + tone_sources(image) + f"""
+    enable = f"pwl(0 0 {TONE_ENABLE:g} 0 {TONE_ENABLE + 1e-9:g} {{vdd}})"
+    text = head(f"* murtrack {name} at the calibrated code") + "VDDS VDD 0 {vdd}\n" + DUT + \
+        frozen_code(code, enable) + tone_sources(image) + f"""
 .control
 set num_threads=1
 {OP_SHUNT}
@@ -439,12 +443,13 @@ def tone_figures(runs):
         "cm_swing_mv": 1e3 * max(section),
         "out_cm_swing_mv": 1e3 * max(outputs),
         "tone_gain_db": 20 * np.log10(abs(phasors["tones"][0]) / (2 * TONE)),
+        "tone_image_gain_db": 20 * np.log10(abs(phasors["image"][0]) / (2 * TONE)),
         "tone_irr_db": 20 * np.log10(min(gains)),
     }
 
 
 def tone_runs(folder, code):
-    return tone_figures({name: tone_run(folder, code, name == "image") for name in ("tones", "image")})
+    return tone_figures({"tones": tone_run(folder, code, False), "image": tone_run(folder, code, True)})
 
 
 def main():

@@ -20,7 +20,11 @@ implementation), in which the centre is g_t/(2 pi C), the bandwidth
 1/(pi R_tot C) and the gain g_d R_tot. Every conductance of a section, the
 loss included, is a lightly degenerated NMOS pair biased from a copy of one
 DAC current I_t. One 6-bit code therefore sets centre, bandwidth and gain
-together, and only the centre has to be measured.
+together, and only the centre has to be measured. Each section node holds
+its outputs' common mode at VCM with a loop that senses the outputs through
+source followers and rsil resistors and drives the gates of its PMOS loads.
+The node's two 0.5 pF common-mode capacitors run from the outputs to those
+gates, which carry no differential signal, and compensate the loop.
 
 The filter tunes itself at enable. A replica of the section, closed on itself,
 oscillates as a quadrature oscillator. Its g_d pairs stay in place with their
@@ -149,12 +153,9 @@ ff_cold  ff      1.32 V -20 C  bcs      bcs       11 uA
 
 The sign-off run also takes the system bench at ss_cold with the supply at
 1.32 V. Unless a figure names another run, it comes from the clean-clone
-sign-off run of commit 33f3b18, whose figures of the filter equal those of
-the run of commit 94fd243 before it, apart from the supply current after
-calibration, now averaged over a shorter window after DONE (0.1 to 0.3 %
-higher). In that run section 1 and
-the replica are the drawn core, extracted with its parasitic capacitance,
-and the other blocks are schematics with estimated wire loads.
+sign-off run of commit 62956a7. In that run section 1 and the replica are
+the drawn core, extracted with its parasitic capacitance, and the other
+blocks are schematics with estimated wire loads.
 
 4 Results
 =========
@@ -162,54 +163,84 @@ and the other blocks are schematics with estimated wire loads.
 The table below gives the figures of the calibrated filter at the four
 corners, each in three views. S is the schematic, with mt_core as its
 netlist before layout (``signoff sim --schematic`` of the system bench on
-commit 6147d6f). E is the drawn core extracted, section 2 and the other
-blocks schematic, and M the model at the transistors' code (doc/model.rst),
-both from the clean-clone sign-off run of commit 33f3b18. A dash marks a figure that a view does not give.
+commit 6147d6f), and the startup and cmfb benches, which hold the replica
+side or one section as schematics. E is the drawn core extracted, section 2
+and the other blocks schematic, and M the model at the transistors' code
+(doc/model.rst). The startup, cmfb, E and M figures come from the
+clean-clone sign-off run of commit 62956a7. A dash marks a figure that a
+view does not give.
 
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 figure              limit         tt                ss_cold           ss_hot            ff_cold
 ------------------- ------------- ----------------- ----------------- ----------------- -----------------
 \                   \             S     E     M     S     E     M     S     E     M     S     E     M
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-centre (MHz)        1.9 to 2.1    1.962 2.021 2.020 1.946 2.017 2.017 1.964 2.007 2.006 1.977 2.001 2.002
-band (MHz)          0.8 to 1.25   1.024 1.048 1.052 0.981 1.010 1.014 1.054 1.110 1.114 1.048 1.059 1.063
-gain (dB)           4.5 to 7.5    6.15  6.27  6.24  6.71  6.84  6.81  5.47  4.92  4.89  6.03  6.08  6.05
-image (dB)          24 (27)       28.2  28.0  28.0  28.8  28.6  28.7  27.7  27.0  27.0  27.9  27.8  27.8
-noise (nV/rtHz)     70            44.0  43.7  35.2  38.7  38.5  30.5  51.1  51.9  39.8  39.7  39.6  33.5
-calibration (us)    60            40.7  41.8  \-    41.6  43.2  \-    42.4  43.3  \-    38.5  39.7  \-
-code                \-            19    22    22    24    28    28    50    56    57    6     7     7
+centre (MHz)        1.9 to 2.1    1.962 2.021 2.020 1.946 2.017 2.017 1.964 2.019 2.019 1.977 2.001 2.002
+band (MHz)          0.8 to 1.25   1.024 1.048 1.052 0.981 1.010 1.014 1.054 1.124 1.128 1.048 1.059 1.063
+gain (dB)           4.5 to 7.5    6.15  6.27  6.24  6.71  6.84  6.81  5.47  4.80  4.76  6.03  6.08  6.05
+image (dB)          24 (27)       28.2  28.0  28.0  28.8  28.6  28.7  27.7  26.9  26.9  27.9  27.8  27.8
+gain, tones (dB)    4.5 to 7.5    \-    6.16  \-    \-    6.65  \-    \-    4.74  \-    \-    6.00  \-
+image gain, tones   \-            \-    -21.8 \-    \-    -21.8 \-    \-    -22.1 \-    \-    -21.7 \-
+image, tones (dB)   24            \-    27.9  \-    \-    28.5  \-    \-    26.8  \-    \-    27.7  \-
+noise (nV/rtHz)     70            44.0  43.7  35.2  38.7  38.5  30.5  51.1  52.0  39.8  39.7  39.6  33.5
+supply rej. (dB)    \-            \-    65.6  \-    \-    66.1  \-    \-    65.1  \-    \-    65.0  \-
+calibration (us)    60            40.7  41.8  \-    41.6  43.2  \-    42.4  43.3  \-    38.5  39.5  \-
+code                \-            19    22    22    24    28    28    50    57    57    6     7     7
 CAL_ERR             0             0     0     0     0     0     0     0     0     0     0     0     0
-supply (mA)         1.4 at tt     0.604 0.649 \-    0.580 0.635 \-    1.020 1.111 \-    0.416 0.435 \-
-tail margin (mV)    0             47.2  41.5  \-    70.9  68.3  \-    34.6  32.7  \-    30.3  26.6  \-
-start-up (us)       10            1.63  \-    \-    2.77  \-    \-    2.65  \-    \-    1.30  \-    \-
-overshoot (%)       20            16.7  \-    \-    7.9   \-    \-    28.9  \-    \-    22.2  \-    \-
-CM margin (deg)     45            131.5 \-    \-    128.2 \-    \-    135.0 \-    \-    130.9 \-    \-
+supply (mA)         1.4 at tt     0.604 0.657 \-    0.580 0.640 \-    1.020 1.126 \-    0.416 0.437 \-
+tail margin (mV)    0             47.2  41.5  \-    70.9  68.3  \-    34.6  32.0  \-    30.3  26.6  \-
+CM sect. 1 (mV)     5             \-    1.20  \-    \-    1.31  \-    \-    0.77  \-    \-    1.81  \-
+CM outputs (mV)     5             \-    1.95  \-    \-    2.31  \-    \-    1.02  \-    \-    3.02  \-
+CM replica (mV)     5             \-    1.23  \-    \-    0.84  \-    \-    1.19  \-    \-    1.33  \-
+start-up (us)       10            1.62  \-    \-    2.74  \-    \-    2.65  \-    \-    1.30  \-    \-
+overshoot (%)       20            17.8  \-    \-    8.6   \-    \-    28.8  \-    \-    23.7  \-    \-
+CM margin (deg)     45            70.3  \-    \-    72.6  \-    \-    75.6  \-    \-    64.7  \-    \-
+CM gain marg. (dB)  10            16.9  \-    \-    17.8  \-    \-    19.0  \-    \-    15.1  \-    \-
 model yield (%)     99            \-    \-    100   \-    \-    100   \-    \-    100   \-    \-    100
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
-The limits are the specification's: the gain is 5 to 7 dB at tt and 4.5 to
-7.5 dB at every corner, 27 dB is the stretch goal of the image rejection,
-and the supply current's limit holds at tt. The start-up, overshoot and
-common-mode margin come from the startup and cmfb benches, which hold the
-replica side or one section as schematics (same run). The model's code at ss_hot is the neighbour of the transistors'
-(section 4 of doc/model.rst), and its own centre there is 2.019 MHz. The
-model's noise reads 15 to 23 % low, because it counts the noise of the net
-loss of a pair and not that of the g_r and g_b pairs that make it up.
+The limits are the specification's, but for those of the common-mode
+swings (CM, peak to peak) and gain margin, which are the project's. The gain is 5 to 7 dB at
+tt and 4.5 to 7.5 dB at every corner, 27 dB is the stretch goal of the
+image rejection, and the supply current's limit holds at tt. The
+supply rejection is the passband gain over the gain from VDD to the
+differential output at 2 MHz.
+
+The tones are 10 mV on each input pin through its 1 kohm source, once
+wanted and once image, in a transient of the whole filter at the calibrated
+code from EN rising. Their gains are read by lock-in over 3.5 to 5.5 us
+after EN. The gain at +2.0 MHz lies 0.06 to 0.19 dB below the AC figure,
+and the image gain, at -2.0 MHz in dB on the I output, is read from the
+waveforms of the same run. The common-mode
+swings of section 1 and of the outputs are peak to peak in the same window,
+the 4 MHz product of the tones. The replica's is read over the 2 us that
+end 20 ns before OSC_EN falls at the end of the calibration, from the
+waveforms of the same run. The common-mode margins are those of the last
+unity crossing of the loop gain of one section node, with the other node of
+the section closed, at codes 4, 20 and 60 and with a 20 fF or a 0.5 pF load
+on each output. At ss_hot the search holds code 57, which lies nearer TARGET
+than code 56, and the image rejection there is 0.13 dB under the stretch
+goal (design note 28).
 
 On the schematic the filter lands 1 to 3 % low. TARGET 131 absorbs the
 drawn replica's ratio of about 0.975 to the filter's centre, and the
 schematic replica, without the wiring of the layout, runs nearer the
 filter's centre, so the same TARGET sets it to a lower code. Only the
-extracted view is signed off.
+extracted view is signed off. The model's noise reads 15 to 23 % low,
+because it counts the noise of the net loss of a pair and not that of the
+g_r and g_b pairs that make it up.
 
 Over the 10 fixed mismatch samples at tt (extracted core, same run) the
-centre lies between 1.951 and 2.040 MHz with codes 19 to 23 and no CAL_ERR,
-the image rejection is 25.8 dB at worst (limit 20 dB) and the supply
-rejection 55.9 dB at worst (limit 30 dB). The model's 1,000 dies at each
-corner all lie within 2.0 MHz +-5 %, between -4.0 and +4.5 % at ff_cold,
-where the DAC step is coarsest. At ss_hot 7 of 30 transistor samples end
-with CAL_ERR (doc/mc_ss_hot.rst), which the model does not reproduce
-(section 9).
+centre lies between 1.951 and 2.036 MHz with codes 19 to 23 and no CAL_ERR,
+the image rejection is 25.9 dB at worst (limit 20 dB) and the supply
+rejection 55.9 dB at worst (limit 30 dB). The replica's common mode over
+the last count swings 1.9 to 6.7 mV peak to peak in these samples, most of
+it at 2 and 4 MHz, the oscillation and its second harmonic, read from the
+same waveforms. The model's 1,000 dies at
+each corner all lie within 2.0 MHz +-5 %, between -4.0 and +4.5 % at
+ff_cold, where the DAC step is coarsest. At ss_hot 7 of 30 transistor
+samples end with CAL_ERR (doc/mc_ss_hot.rst), which the model does not
+reproduce (section 9).
 
 5 Calibration
 =============
@@ -264,8 +295,8 @@ The table below gives the figures of the calibration on the extracted core.
 ================================ ====================== ===================
 figure                           value                  run
 ================================ ====================== ===================
-calibration time                 39.7 to 43.3 us        sign-off, 4 corners
-calibrated code                  7 (ff_cold) to 56      sign-off, 4 corners
+calibration time                 39.5 to 43.3 us        sign-off, 4 corners
+calibrated code                  7 (ff_cold) to 57      sign-off, 4 corners
                                  (ss_hot)
 codes over 10 mismatch samples   19 to 23, no CAL_ERR   sign-off, tt
 ================================ ====================== ===================
@@ -315,7 +346,7 @@ simulated.
 The filter sits beside the patch's digital core. Supply ripple at 2 MHz
 reaches the differential output at least 55.9 dB below the passband gain over
 the 10 mismatch samples at tt (extracted core), against the specification's
-30 dB. A schematic run of the system bench (``signoff sim --schematic`` on
+30 dB, and 65.0 to 66.1 dB below it at the four corners. A schematic run of the system bench (``signoff sim --schematic`` on
 commit 6147d6f) also took every corner at 1.32 V, and each calibrated without
 CAL_ERR with a least tail margin of 30.3 mV.
 
@@ -336,7 +367,7 @@ flow by flow/run.sh. The flow places it on a die of 201.1 by 201.1 um, set
 for a core utilisation of 35 %. The routed block holds 786 standard cells, not
 counting fillers, and its timing is checked at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5 % derate. The figures below come
-from the clean-clone sign-off run of commit 33f3b18.
+from the clean-clone sign-off run of commit 62956a7.
 
 ================================ ===========
 figure                           value
@@ -402,7 +433,7 @@ The centre error after calibration of the model's dies is shown below.
 The items below stand open in signoff/pending:
 
 - The amplitude-loop overshoot misses its limit of 20 % at ss_hot and
-  ff_cold, with 28.9 % and 22.2 % (startup bench, schematic, sign-off run).
+  ff_cold, with 28.8 % and 23.7 % (startup bench, schematic, sign-off run).
 - 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with the centre
   inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core). The cause is
   the amplitude loop's weak detector: its offsets and the replica's DC
@@ -415,5 +446,5 @@ The items below stand open in signoff/pending:
   replica's DC offset, so it finds no die with CAL_ERR at ss_hot where 7 of
   30 transistor samples have one, and its yield of 100 % there is
   optimistic (doc/model.rst, design note 23).
-- The sign-off check takes 43.7 minutes in a clean clone on 8 cores
+- The sign-off check takes 60.0 minutes in a clean clone on 8 cores
   against the specification's aim of 30 (doc/cpu_time.rst).

@@ -80,7 +80,8 @@ replica or section-1 node carries, the loop crossed unity near 40 MHz and the
 folded phase margin was 20 degrees. Each section node now has a 0.5 pF cap_cmim
 to VSS (0.25 pF more on the differential capacitor, calibrated out), and the
 cmfb bench loads the section as the replica is loaded. The phase margin is now
-114 degrees at tt.
+114 degrees at tt. That bench's loop gain was in error, and note 28 moves
+these capacitors from VSS to the load gates.
 
 7 Calibration transient over 30 minutes
 =======================================
@@ -604,12 +605,15 @@ is added and the drawn core keeps its size; the capacitors' bottom plates
 join the CM_I and CM_Q tracks (DRC clean, LVS match). The corrected cmfb
 bench gives 64.7 to 85.9 degrees and 15.1 to 20.6 dB over the four corners,
 the three codes and both loads (schematic). The system bench on the
-extracted core (``signoff sim`` at the four corners) gives:
+extracted core (``signoff sim`` at the four corners, and the clean-clone
+run of commit 62956a7, which printed the same figures) gives:
 
 - section 1's common mode 0.77 to 1.81 mV peak to peak and the outputs'
   1.0 to 3.0 mV, the 4 MHz product of the tones;
-- the replica's common mode 2.2 to 2.7 mV peak to peak during the last
-  count at tt, ss_hot and ff_cold (a development run of the calibration);
+- the replica's common mode 0.84 to 1.33 mV peak to peak over the 2 us
+  that end 20 ns before OSC_EN falls, and 1.9 to 6.7 mV over the 10
+  mismatch samples at tt, most of it at 2 and 4 MHz (waveforms of that
+  clean-clone run);
 - a gain by tones of 6.16, 6.65, 4.74 and 6.00 dB at tt, ss_cold, ss_hot
   and ff_cold, 0.06 to 0.19 dB below AC, and an image rejection by tones
   within 0.18 dB of AC;
@@ -618,14 +622,16 @@ extracted core (``signoff sim`` at the four corners) gives:
 - a supply current after calibration 0.4 to 1.4 % higher than before. The
   operating point with the replica off draws 0.6550 mA at tt and code 22
   in both designs; the transient now settles to it, 0.6550 mA 20 us after
-  OSC_EN falls, where the oscillating loops had averaged lower.
+  OSC_EN falls, where the limit cycle of the loops averaged 0.649 mA.
 
-At ss_hot the search now ends at code 57 in place of 56. The replica's
-frequency at each trial code moved by at most 0.03 %. In the final
-comparison, code 57 lies 0.06 % fast of TARGET and code 56 0.55 % slow; the
-two counts tied before, and the lower code was held, while now 57 counts
-nearer. At code 56 the filter's AC figures equal those before the fix to
-0.006 dB. At code 57 the centre is 2.019 MHz and the image rejection
+At ss_hot the search now ends at code 57 in place of 56, while the
+replica's frequency at each trial code moved by at most 0.03 %. In the
+final comparison code 57 lies 0.06 % fast of TARGET and code 56 0.55 %
+slow, so their counts over 8 periods would be 130.9 and 131.7 against
+TARGET 131. The counts are whole numbers either side of those values. The
+run before counted 56 at least as near and held it, since a tie keeps the
+lower code, and the runs now count 57 nearer. At code
+56 the filter's AC figures equal those before the fix to 0.006 dB. At code 57 the centre is 2.019 MHz and the image rejection
 26.9 dB, 0.13 dB under the stretch goal of 27 dB. The startup bench
 (schematic replica) moved by up to 1.5 points of overshoot, to 17.8 % at tt,
 8.6 % at ss_cold, 28.8 % at ss_hot and 23.7 % at ff_cold, the largest after

@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "cmfb_post.py"
 FREQ = np.logspace(0, 9, 901)
@@ -35,13 +36,7 @@ def write_loops(folder, loops):
 
 
 def run(folder):
-    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return done.returncode, figures
+    return post_script.run(SCRIPT, {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 @pytest.mark.parametrize("worst", [0, 5])

@@ -2,12 +2,12 @@
 # test_startup_post.py  start-up figures from synthetic replica envelopes
 # ---------------------------------------------------------------------------
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "startup_post.py"
 VDD = 1.2
@@ -26,13 +26,7 @@ def write_run(folder, amplitude):
 
 
 def run(folder):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return done.returncode, figures
+    return post_script.run(SCRIPT, {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"})
 
 
 def test_first_order_start_and_step_overshoot(tmp_path):

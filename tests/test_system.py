@@ -170,6 +170,7 @@ def test_tone_figures_known_answer():
     figures = system.tone_figures({"tones": tone_run(2.0, 1.9, section_swing=0.3e-3, output_swing=0.1e-3),
                                    "image": tone_run(0.1, 0.05)})
     assert figures["tone_gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+    assert figures["tone_image_gain_db"] == pytest.approx(20 * np.log10(0.1), abs=0.01)
     assert figures["tone_irr_db"] == pytest.approx(20 * np.log10(2.0 / 0.1), abs=0.01)
     assert figures["cm_swing_mv"] == pytest.approx(0.3, rel=0.01)
     assert figures["out_cm_swing_mv"] == pytest.approx(0.1, rel=0.01)
@@ -206,3 +207,65 @@ def test_tone_sources_start_at_rest_with_q_a_quarter_period_late_or_three():
         for name in ("VTPI", "VTNI"):
             assert f"{system.CENTRE:g} 0 0 0)" in lines[name]
         assert f"sin(0 {system.TONE:g} " in lines["VTPI"] and f"sin(0 {-system.TONE:g} " in lines["VTNI"]
+
+
+# ---------------------------------------------------------------------------
+# Replica common mode during the last count
+# ---------------------------------------------------------------------------
+
+def replica_pairs(ripple_i, ripple_q, vdd=1.2):
+    """OSC_EN falling at 20 us, replica outputs at 0.65 V oscillating 30 mV
+    differential with a 10 MHz common-mode ripple of the given peak to peak,
+    then clamped to VSS."""
+    time = np.linspace(0, 21e-6, 42001)
+    osc_en = np.where(time < 20e-6, vdd, 0.0)
+    differential = 0.015 * np.sin(2 * np.pi * 2e6 * time)
+    pairs = []
+    for ripple in (ripple_i, ripple_q):
+        common = np.where(time < 20e-6, 0.65 + ripple / 2 * np.sin(2 * np.pi * 10e6 * time), 0.0)
+        pairs.append((common + differential, common - differential))
+    return time, osc_en, pairs
+
+
+def test_replica_common_mode_known_answer():
+    time, osc_en, pairs = replica_pairs(2e-3, 1e-3)
+    assert system.replica_cm_swing_mv(time, osc_en, pairs, 1.2, 2e-6) == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("ripples", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_replica_common_mode_takes_the_worse_pair_in_either_order(ripples):
+    time, osc_en, pairs = replica_pairs(*ripples)
+    assert system.replica_cm_swing_mv(time, osc_en, pairs, 1.2, 2e-6) == pytest.approx(3.0, rel=0.01)
+
+
+def test_replica_common_mode_leaves_out_the_power_down():
+    time, osc_en, pairs = replica_pairs(2e-3, 2e-3)
+    found = system.replica_cm_swing_mv(time, osc_en, pairs, 1.2, 2e-6)
+    assert found < 2.1
+
+
+def test_replica_common_mode_without_power_down_fails():
+    time, _, pairs = replica_pairs(2e-3, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        system.replica_cm_swing_mv(time, np.full_like(time, 1.2), pairs, 1.2, 2e-6)
+
+
+def test_tone_runs_keep_the_files_of_the_small_signal_runs(tmp_path, monkeypatch):
+    # the AC runs leave wanted.dat and image.dat in the run folder for the plots
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "mt_core_flat.spice"))
+    written = []
+
+    def capture(folder, name, text, small_signal=False):
+        written.append((name, text))
+        raise measure.MeasureError("captured")
+
+    monkeypatch.setattr(system, "ngspice", capture)
+    for image in (False, True):
+        with pytest.raises(measure.MeasureError, match="captured"):
+            system.tone_run(tmp_path, 22, image)
+    names = [name for name, _ in written]
+    assert len(set(names)) == 2 and not set(names) & {"ac", "supply", "cal", "wanted", "image"}
+    for name, text in written:
+        assert f"wrdata {name}.dat " in text
+        assert "wrdata wanted.dat" not in text and "wrdata image.dat" not in text

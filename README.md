@@ -36,46 +36,72 @@ of I_t, so one code sets all three and only the centre is measured.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in a
-clean clone by `.ci/run`, on commit 33f3b18 (43.7 minutes on 8 cores
-against the aim of 30, which stands in the pending list; doc/cpu_time.rst). Its figures of the filter equal those of the run of
-commit 94fd243 before it, apart from the idle current at tt, now taken over
-a shorter window after DONE (0.649 against 0.648 mA). In the system bench, section 1
+clean clone by `.ci/run`, on commit 62956a7 (60.0 minutes on 8 cores
+against the aim of 30, which stands in the pending list; doc/cpu_time.rst).
+In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
 layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
-comparator are schematics with estimated wire loads. The startup and cmfb
-benches are schematic decks of the replica side and of one section. The
-model figures come from the model bench of the same run (doc/model.rst). signoff's own table
+comparator are schematics with estimated wire loads. After the calibration
+and the AC runs at the code found, the system bench runs the whole filter
+at that code in a transient with 10 mV tones on each input pin, once wanted
+and once image, from EN rising: it reads the common-mode swing of section 1
+and of the outputs 3.5 to 5.5 us after EN and the gains by lock-in. The
+startup and cmfb benches are schematic decks of the replica side and of one
+section. The model figures come from the model bench of the same run
+(doc/model.rst). signoff's own table
 marks the system rows "on the schematic", because that bench also holds
 schematic cells; the netlist of each system run names mt_core as extracted.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Centre frequency (MHz) | 1.9 to 2.1 | extracted core | 2.021 | 2.017 | 2.007 | 2.001 |
-| -3 dB bandwidth (MHz) | 0.8 to 1.25 | extracted core | 1.048 | 1.010 | 1.110 | 1.059 |
-| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.27 | 6.84 | 4.92 | 6.08 |
-| Image rejection (dB) | at least 24 (27 stretch) | extracted core | 28.0 | 28.6 | 27.0 | 27.8 |
-| Input noise at 2 MHz (nV/rtHz) | at most 70 | extracted core | 43.7 | 38.5 | 51.9 | 39.6 |
-| Calibration time (us) | at most 60 | extracted core | 41.8 | 43.2 | 43.3 | 39.7 |
-| Calibrated code | | extracted core | 22 | 28 | 56 | 7 |
+| Centre frequency (MHz) | 1.9 to 2.1 | extracted core | 2.021 | 2.017 | 2.019 | 2.001 |
+| -3 dB bandwidth (MHz) | 0.8 to 1.25 | extracted core | 1.048 | 1.010 | 1.124 | 1.059 |
+| Gain at +2.0 MHz (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.27 | 6.84 | 4.80 | 6.08 |
+| Image rejection (dB) | at least 24 (27 stretch) | extracted core | 28.0 | 28.6 | 26.9 | 27.8 |
+| Gain at +2.0 MHz by tones (dB) | 5 to 7 at tt, 4.5 to 7.5 | extracted core | 6.16 | 6.65 | 4.74 | 6.00 |
+| Gain at -2.0 MHz by tones, I output (dB) | | extracted core | -21.8 | -21.8 | -22.1 | -21.7 |
+| Image rejection by tones (dB) | at least 24 | extracted core | 27.9 | 28.5 | 26.8 | 27.7 |
+| Section-1 common-mode swing (mV) | at most 5 | extracted core | 1.20 | 1.31 | 0.77 | 1.81 |
+| Output common-mode swing (mV) | at most 5 | extracted core | 1.95 | 2.31 | 1.02 | 3.02 |
+| Input noise at 2 MHz (nV/rtHz) | at most 70 | extracted core | 43.7 | 38.5 | 52.0 | 39.6 |
+| Supply rejection at 2 MHz (dB) | | extracted core | 65.6 | 66.1 | 65.1 | 65.0 |
+| Calibration time (us) | at most 60 | extracted core | 41.8 | 43.2 | 43.3 | 39.5 |
+| Calibrated code | | extracted core | 22 | 28 | 57 | 7 |
 | CAL_ERR | 0 | extracted core | 0 | 0 | 0 | 0 |
-| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.649 | 0.635 | 1.111 | 0.435 |
-| Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.3 | 32.7 | 26.6 |
-| Replica start-up (us) | at most 10 | schematic | 1.63 | 2.77 | 2.65 | 1.30 |
-| Amplitude-loop overshoot (%) | at most 20 | schematic | 16.7 | 7.9 | 28.9 | 22.2 |
-| CM loop phase margin (deg) | at least 45 | schematic | 131.5 | 128.2 | 135.0 | 130.9 |
+| Replica common-mode swing, last count (mV) | at most 5 | extracted core | 1.23 | 0.84 | 1.19 | 1.33 |
+| Supply current after calibration (mA) | at most 1.4 at tt | extracted core | 0.657 | 0.640 | 1.126 | 0.437 |
+| Least tail V_DS - V_DSsat (mV) | at least 0 | extracted core | 41.5 | 68.3 | 32.0 | 26.6 |
+| Replica start-up (us) | at most 10 | schematic | 1.62 | 2.74 | 2.65 | 1.30 |
+| Amplitude-loop overshoot (%) | at most 20 | schematic | 17.8 | 8.6 | 28.8 | 23.7 |
+| CM loop phase margin (deg) | at least 45 | schematic | 70.3 | 72.6 | 75.6 | 64.7 |
+| CM loop gain margin (dB) | at least 10 | schematic | 16.9 | 17.8 | 19.0 | 15.1 |
 | Section-1 centre, core bench (MHz) | 1.9 to 2.1 | extracted core | 1.967 | 1.968 | 1.971 | 1.961 |
-| Model centre at the transistors' code (MHz) | | model | 2.020 | 2.017 | 2.006 | 2.002 |
-| Model against the transistors (%) | at most 2 | model | 0.042 | 0.019 | 0.012 | 0.019 |
+| Model centre at the transistors' code (MHz) | | model | 2.020 | 2.017 | 2.019 | 2.002 |
+| Model against the transistors (%) | at most 2 | model | 0.039 | 0.022 | 0.009 | 0.023 |
 | Model code | | model | 22 | 28 | 57 | 7 |
 | Model dies of 1,000 within +-5 % (%) | at least 99 | model | 100 | 100 | 100 | 100 |
+
+The swings are peak to peak, and with the tones on they are the 4 MHz
+product of the tones. The common-mode loops settle, with 64.7 degrees of
+phase margin at worst at the last unity crossing of their loop gain, because
+the 0.5 pF common-mode capacitors of each section node run from its outputs
+to the gates of its PMOS loads (design note 28). The gains by tones lie 0.06
+to 0.19 dB below the AC figures. The limits of 5 mV and 10 dB are the
+project's. The gain at -2.0 MHz and the replica's swing are taken from the
+waveforms of that run as the bench now prints them. The replica's window is
+the 2 us that end 20 ns before OSC_EN falls; the bench of that commit ended
+it at DONE, inside the power-down, and printed 2.2 to 2.7 mV. At ss_hot the search ends at code
+57, which lies nearer TARGET than code 56, and the image rejection there
+misses the stretch goal of 27 dB by 0.13 dB. Code 56, which the runs before
+held on its count, gives 27.0 dB (design note 28).
 
 At ss_cold with the supply at 1.32 V (the row tail_saturation_high_supply, a
 crossed case of doc/crossed_corners.rst) the least tail margin is 69.9 mV.
 Over the 10 fixed mismatch samples at tt, each calibrated on murtrack
 without section 2 and measured on the whole circuit with the same draw, the
-centre lies between 1.951 and 2.040 MHz with codes 19 to 23 and no CAL_ERR,
-the image rejection is 25.8 dB at worst (limit 20 dB) and the supply
+centre lies between 1.951 and 2.036 MHz with codes 19 to 23 and no CAL_ERR,
+the image rejection is 25.9 dB at worst (limit 20 dB) and the supply
 rejection 55.9 dB at worst (limit 30 dB). The drawn core is 460.8 um by
 380.4 um (0.175 mm2), with no DRC error in the kit's KLayout deck and an LVS
 match; doc/mt_core.png shows it. The amplitude-loop overshoot misses its

@@ -435,7 +435,8 @@ The items below stand open in signoff/pending:
 - The amplitude-loop overshoot misses its limit of 20 % at ss_hot and
   ff_cold, with 28.8 % and 23.7 % (startup bench, schematic, sign-off run).
 - 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with the centre
-  inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core). The cause is
+  inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core, the design
+  before design note 28, not run again since). The cause is
   the amplitude loop's weak detector: its offsets and the replica's DC
   offset put the loop's null below what a stopped replica reads, and the
   loop stops the replica (design note 21). The redesigned loop is planned

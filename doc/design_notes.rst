@@ -637,3 +637,10 @@ lower code, and the runs now count 57 nearer. At code
 8.6 % at ss_cold, 28.8 % at ss_hot and 23.7 % at ff_cold, the largest after
 the down-steps.
 
+Two faults of the new tone runs and replica figure were met in the
+clean-clone run of 62956a7 and mended after it. The replica's window ended
+at DONE, when OSC_EN has already fallen and the power-down clamps pull the
+outputs down, so it printed 2.2 to 2.7 mV. It now ends 20 ns before OSC_EN
+falls. The image tone run wrote image.dat over the AC image response that
+the passband plot reads. The tone runs now write files of their own.
+

@@ -380,8 +380,8 @@ open.
      - Not yet rerun.
    * - C1
      - serious
-     - Section-1 common mode oscillated, 535 mV peak to peak at tt; the
-       cmfb bench's current ratio had the wrong sign.
+     - Section-1 common mode oscillated, 535 mV peak to peak at tt
+       (extracted core); the cmfb bench's current ratio had the wrong sign.
      - Common-mode capacitors to the load gates (design note 28).
      - cmfb and tone rows.
 

@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/rtl/mt_cal_cosim.vvp
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all netlists rtl test typ corners mc model logic range ratio plots check pending clean \
+.PHONY: all netlists rtl test typ corners mc mismatch model logic range ratio plots check pending clean \
         layout lvsview extract core picture flow
 
 all: netlists rtl extract
@@ -112,6 +112,30 @@ mc: all
 	    || echo "mc: signoff sim exited non-zero; the record lists each miss"
 	$(PYTHON) benches/mc_record.py $(BUILD)/signoff/mc_$(MC_CORNER) $(MC_CORNER) > $(BUILD)/mc_$(MC_CORNER).rst
 	mv $(BUILD)/mc_$(MC_CORNER).rst doc/mc_$(MC_CORNER).rst
+
+# make mismatch runs the mismatch record of whole calibrations,
+# signoff/murtrack_mismatch.toml (50 samples at tt, 30 at ff_cold, about 100
+# minutes on 8 cores, outside CI), and writes doc/mismatch_tt.rst and
+# doc/mismatch_ff_cold.rst. Its rows stay in signoff/pending while a sample
+# misses, so a miss is printed and ends nothing.
+MISMATCH_CONFIG := signoff/murtrack_mismatch.toml
+SCHEMATIC_CORE  := $(BUILD)/schematic/mt_core.spice
+
+# the core's schematic with its estimated wire loads, its levels renamed as in
+# the LVS view, so that a run holding it and section 2 has one of each
+$(SCHEMATIC_CORE): spice/mt_core.spice spice/mt_section.spice spice/mt_replica.spice $(BUILD)/xschem/mt_gm.spice
+	@mkdir -p $(dir $@)
+	cat $^ | sed -e 's/\<mt_section\>/mt_core_section/g' \
+	    -e 's/\<mt_replica\>/mt_core_replica/g' -e 's/\<mt_gm\>/mt_core_gm/g' > $@
+
+mismatch: all $(SCHEMATIC_CORE)
+	$(SIGNOFF) run $(MISMATCH_CONFIG) -j $(JOBS) \
+	    || echo "mismatch: signoff run exited non-zero; the records list each miss"
+	for corner in tt ff_cold; do \
+	    $(PYTHON) benches/mc_record.py $(BUILD)/signoff/murtrack_mismatch $$corner \
+	        --command "make mismatch" --schematic-core > $(BUILD)/mismatch_$$corner.rst || exit 1; \
+	    mv $(BUILD)/mismatch_$$corner.rst doc/mismatch_$$corner.rst; \
+	done
 
 # the model bench at tt: yield of 1,000 dies, and the model's centre against
 # the transistors' after one replica-side calibration

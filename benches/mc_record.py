@@ -2,13 +2,18 @@
 # ---------------------------------------------------------------------------
 # mc_record.py  record of a mismatch run of the system bench, as rst
 # ---------------------------------------------------------------------------
-# Reads the figures that the system bench printed for each sample of
-#   make mc MC_CORNER=CORNER SAMPLES=N
-# (build/signoff/mc_CORNER/spec/system/CORNER_sample_K/command.log) and writes
-# the record: each sample's code, centre and CAL_ERR, and the samples inside
-# the +-5 % centre window. A sample without figures stays in as a miss.
+# Reads the figures that the system bench printed for each sample of a run
+# (RUN_FOLDER/spec/system/CORNER_sample_K/command.log) and writes the record:
+# each sample's code, centre and CAL_ERR, and the samples inside the +-5 %
+# centre window. A sample without figures stays in as a miss. --command names
+# the run in the record (by default the make mc line of the samples), and
+# --schematic-core says that the core was its schematic, not the extracted
+# layout.
 #
 #   python3 benches/mc_record.py build/signoff/mc_ss_hot ss_hot > doc/mc_ss_hot.rst
+#   python3 benches/mc_record.py build/signoff/murtrack_mismatch tt \
+#       --command "make mismatch" --schematic-core > doc/mismatch_tt.rst
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -84,7 +89,13 @@ def summary(samples):
     }
 
 
-def record(samples, corner, command):
+CORE_VIEWS = {
+    False: "the drawn\ncore extracted, as in the sign-off run",
+    True: "the\ncore as its schematic with estimated wire loads",
+}
+
+
+def record(samples, corner, command, schematic_core=False):
     counts = summary(samples)
     title = f"murtrack mismatch record at {corner}"
     rows = []
@@ -114,8 +125,7 @@ printed for each mismatch sample of the run::
     {command}
 
 Each sample calibrates on the replica side alone (the calibration deck
-without section 2) and is then measured on the whole filter with the drawn
-core extracted, as in the sign-off run. The window is the centre frequency
+without section 2) and is then measured on the whole filter with {CORE_VIEWS[schematic_core]}. The window is the centre frequency
 row's, {CENTRE_MHZ:g} MHz +-{100 * WINDOW:g} %.
 
 {counts['good']} of {counts['samples']} samples calibrate inside the window without CAL_ERR.
@@ -132,18 +142,20 @@ sample code fc      CAL_ERR result
 """
 
 
-def main():
-    if len(sys.argv) != 3:
-        print("usage: mc_record.py RUN_FOLDER CORNER", file=sys.stderr)
-        sys.exit(2)
-    folder, corner = sys.argv[1:]
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="mismatch record of a run of the system bench, as rst")
+    parser.add_argument("folder", help="run folder holding spec/system/CORNER_sample_K")
+    parser.add_argument("corner")
+    parser.add_argument("--command", help="the command that made the run, named in the record")
+    parser.add_argument("--schematic-core", action="store_true", help="the core was its schematic")
+    args = parser.parse_args(argv)
     try:
-        samples = [(number, read_sample(path)) for number, path in sample_folders(folder, corner)]
+        samples = [(number, read_sample(path)) for number, path in sample_folders(args.folder, args.corner)]
     except (RecordError, OSError) as error:
         print(f"mc_record failed: {error}", file=sys.stderr)
         sys.exit(1)
-    command = f"make mc MC_CORNER={corner} SAMPLES={len(samples)}"
-    sys.stdout.write(record(samples, corner, command))
+    command = args.command or f"make mc MC_CORNER={args.corner} SAMPLES={len(samples)}"
+    sys.stdout.write(record(samples, args.corner, command, args.schematic_core))
 
 
 if __name__ == "__main__":

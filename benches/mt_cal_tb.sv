@@ -136,6 +136,11 @@ module mt_cal_tb;
     int      phase_ps  = 0;      // added to the start-up, sets the edge phase
     int      die_step  = -1;     // code step at which it stops, -1 never
     int      die_edges = 0;      // rising edges at that step before it stops
+    int      skip_step = -1;     // code step at which one edge is missed, -1 never
+    int      skip_edge = 0;      // the rising edge at that step that is missed
+    realtime resume_edge;        // the first rising edge after the missed one
+    realtime after_resume;       // the rising edge after that
+    bit      skipped;
     bit      stopped;
     int      step;               // code changes since start-up
     int      step_edges;         // rising edges at the present code
@@ -163,9 +168,17 @@ module mt_cal_tb;
                         step_edges = 0;
                         edge_code  = CODE;
                     end
-                    OSC_CLK = 1'b1;
                     step_edges++;
-                    last_edge = $realtime;
+                    if (step == skip_step && step_edges == skip_edge) begin
+                        skipped = 1;
+                    end else begin
+                        OSC_CLK = 1'b1;
+                        if (skipped && resume_edge > 0 && after_resume == 0)
+                            after_resume = $realtime;
+                        if (skipped && resume_edge == 0)
+                            resume_edge = $realtime;
+                        last_edge = $realtime;
+                    end
                     if (step == die_step && step_edges == die_edges)
                         stopped = 1;
                     #(half_ps[period_code] / 1000.0);
@@ -311,6 +324,9 @@ module mt_cal_tb;
         TARGET   = target;
         phase_ps = phase;
         stopped  = 0;
+        skipped  = 0;
+        resume_edge  = 0;
+        after_resume = 0;
         clear_events();
         @(posedge CLK_REF);
         #(7.3);
@@ -410,6 +426,34 @@ module mt_cal_tb;
         die_edges = 0;
     endtask
 
+    // A replica that misses one comparator edge, as one whose envelope sags
+    // below the comparator's offset: the period across the gap is off its
+    // predecessor, so the search ends with CAL_ERR at the edge after the gap,
+    // code held, and no count across the gap is taken. A gap in the first
+    // period of a count is stored as that count's first period, and the next
+    // period ends the search (`late`).
+    task automatic miss_edge(input int target, input int at_step, input int at_edge, input bit late,
+                             input string label);
+        realtime seen;
+        skip_step = at_step;
+        skip_edge = at_edge;
+        start(target, 0);
+        wait_done(label);
+        check_sequence(label);
+        seen = next_edge(late ? after_resume : resume_edge) + 2 * REF_NS;
+        check(skipped && resume_edge > 0, $sformatf("%s: the missed edge expected in the search, not reached", label));
+        check(same_time(done_rise, seen),
+              $sformatf("%s: DONE 2 cycles after the edge after the gap is seen expected at %0.3f ns, seen %0.3f ns",
+                        label, seen, done_rise));
+        check(CAL_ERR === 1'b1, $sformatf("%s: CAL_ERR 1 expected, seen %b", label, CAL_ERR));
+        check(code_change <= resume_edge,
+              $sformatf("%s: CODE held from the gap expected, changed %0.2f cycles after it",
+                        label, (code_change - resume_edge) / REF_NS));
+        finish(label);
+        skip_step = -1;
+        skip_edge = 0;
+    endtask
+
     // -----------------------------------------------------------------------
     // Cases
     // -----------------------------------------------------------------------
@@ -459,6 +503,16 @@ module mt_cal_tb;
         lose_replica(128, 1, 3, 2, "replica stops at the count start of step 3");
         lose_replica(128, 1, 4, 6, "replica stops in COUNT of step 4");
         lose_replica(128, 1, 6, 9, "replica stops before the last neighbour edge");
+
+        // one edge missed in the first period of a count, in its second,
+        // mid-count and at the last edge of the neighbour's count
+        miss_edge(128, 2, 3, 1, "edge missed in the first period of the count of step 2");
+        miss_edge(128, 1, 4, 0, "edge missed in the second period of the count of step 1");
+        miss_edge(128, 4, 6, 0, "edge missed in COUNT of step 4");
+        miss_edge(128, 6, 10, 0, "edge missed at the last edge of the neighbour's count");
+        load_corner(FF_COLD);
+        miss_edge(175, 3, 7, 0, "edge missed in COUNT at ff_cold, 7 to 8 cycles a period");
+        load_corner(TT);
 
         // EN falling during KICK and in COUNT of step 3, then clean calibrations
         start(128, 0);

@@ -200,7 +200,9 @@ model yield (%)     99            \-    \-    100   \-    \-    100   \-    \-  
 =================== ============= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The limits are the specification's, but for those of the common-mode
-swings (CM, peak to peak) and gain margin, which are the project's. The gain is 5 to 7 dB at
+swings (CM, peak to peak) and gain margin, which are the project's. The
+model's yield passes on the model's own dies, but it is withdrawn at every
+corner: transistor samples fail to calibrate at each (below). The gain is 5 to 7 dB at
 tt and 4.5 to 7.5 dB at every corner, 27 dB is the stretch goal of the
 image rejection, and the supply current's limit holds at tt. The
 supply rejection is the passband gain over the gain from VDD to the
@@ -236,11 +238,24 @@ the image rejection is 25.9 dB at worst (limit 20 dB) and the supply
 rejection 55.9 dB at worst (limit 30 dB). The replica's common mode over
 the last count swings 1.9 to 6.7 mV peak to peak in these samples, most of
 it at 2 and 4 MHz, the oscillation and its second harmonic, read from the
-same waveforms. The model's 1,000 dies at
-each corner all lie within 2.0 MHz +-5 %, between -4.0 and +4.5 % at
-ff_cold, where the DAC step is coarsest. At ss_hot 7 of 30 transistor
-samples end with CAL_ERR (doc/mc_ss_hot.rst), which the model does not
-reproduce (section 9).
+same waveforms.
+
+Mismatch dies fail to calibrate at every corner. At ss_hot 7 of 30
+transistor samples end with CAL_ERR (doc/mc_ss_hot.rst, extracted core).
+Whole calibrations on the core's schematic with its estimated wire loads
+(``make mismatch``, 50 samples at tt and 30 at ff_cold) fail at tt,
+ss_cold and ff_cold: tt samples 20 and 32 end with CAL_ERR at code 32
+(centres 2.349 and 2.330 MHz), ss_cold sample 24 with CAL_ERR at code 32
+(2.155 MHz), ff_cold samples 20, 24 and 28 with CAL_ERR (2.498 to
+3.260 MHz), and ff_cold sample 16 held code 16 at 2.595 MHz, 30 % fast,
+with no CAL_ERR (design note 29). The amplitude loop is the cause: its offsets and the
+replica's DC offset can stop the replica or let its swing sag below the
+comparator's threshold (design notes 21 and 29). With the period check of
+section 5.2 such a die ends with CAL_ERR instead of holding a wrong code.
+The model's 1,000 dies at each corner all lie within 2.0 MHz +-5 %, between
+-4.0 and +4.5 % at ff_cold, where the DAC step is coarsest, but the model
+leaves out the loop's offsets, so its yield of 100 % is withdrawn at every
+corner (section 9).
 
 5 Calibration
 =============
@@ -258,8 +273,9 @@ sequence from EN rising is listed below, with times in CLK_REF cycles of
    because the replica holds no noise in a transient simulation.
 3. The replica settles for 160 cycles before the first count.
 4. Each trial waits for 2 OSC_CLK edges, then counts
-   CLK_REF cycles over the next 8 OSC_CLK periods. OSC_CLK passes a two-flop
-   synchroniser, and the count saturates at 511.
+   CLK_REF cycles over the next 8 OSC_CLK periods, and checks each period
+   from the second on against the one before (section 5.2). OSC_CLK passes
+   a two-flop synchroniser, and the count saturates at 511.
 5. The first trial is code 32. A count above TARGET means the replica is
    slow, and the trial bit is kept. Six trials set the six bits.
 6. The neighbour of the search result on the side of the last trial is
@@ -277,15 +293,23 @@ the search and resets mt_cal.
 5.2 Calibration error
 ---------------------
 
-CAL_ERR rises together with DONE in either of two cases:
+CAL_ERR rises together with DONE in any of three cases:
 
 - no OSC_CLK edge arrives for 256 CLK_REF cycles (8 us) during a wait or a
-  count, or
+  count,
+- a period of a count, from its second on, differs from the period before
+  it by more than a quarter of that period plus one CLK_REF cycle, as a
+  missed or an extra comparator edge makes it, or
 - the search ends at code 0 or 63.
 
-In both cases mt_cal holds the code it has reached, drops OSC_EN and keeps
+In each case mt_cal holds the code it has reached, drops OSC_EN and keeps
 DONE and CAL_ERR high until EN falls. The filter stays biased at the held
-code. mt_cal takes no further action.
+code. mt_cal takes no further action. The period check keeps a count taken
+across a gap of the comparator's edges from steering the search: such a
+count reads the replica slow, and on a mismatch die of design note 29 it
+held a code 30 % fast with no CAL_ERR. A replica that misses every other
+edge steadily through a whole count reads twice its period and is not
+caught.
 
 5.3 Figures
 -----------
@@ -434,18 +458,23 @@ The items below stand open in signoff/pending:
 
 - The amplitude-loop overshoot misses its limit of 20 % at ss_hot and
   ff_cold, with 28.8 % and 23.7 % (startup bench, schematic, sign-off run).
-- 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with the centre
-  inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core, the design
-  before design note 28, not run again since). The cause is
-  the amplitude loop's weak detector: its offsets and the replica's DC
-  offset put the loop's null below what a stopped replica reads, and the
-  loop stops the replica (design note 21). The redesigned loop is planned
-  and reviewed (doc/design_review.rst, sections 5 and 6), and not built.
+- Mismatch dies fail to calibrate at tt, ss_cold and ff_cold as well as at
+  ss_hot. 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with
+  the centre inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core, the
+  design before design note 28, not run again since). On the core's
+  schematic, tt samples 20 and 32, ss_cold sample 24 and ff_cold samples
+  20, 24 and 28 end with CAL_ERR, and ff_cold sample 16 held a code 30 %
+  fast with no CAL_ERR before the period check and now ends with CAL_ERR
+  (design note 29; rows of ``make mismatch``). The cause is the amplitude loop's weak detector: its offsets and the
+  replica's DC offset put the loop's null below what a stopped replica
+  reads or near the comparator's threshold. Three redesigns of the loop
+  were tried in development runs and their plans reviewed (design note
+  29); none is built.
 - Three crossed corners of doc/crossed_corners.rst miss the overshoot row
   (startup bench of commit b6d092a, schematic).
 - The model's miss test sees neither the amplitude loop's offsets nor the
-  replica's DC offset, so it finds no die with CAL_ERR at ss_hot where 7 of
-  30 transistor samples have one, and its yield of 100 % there is
-  optimistic (doc/model.rst, design note 23).
+  replica's DC offset, so it finds no failing die where the transistor
+  samples above fail, and its yield of 100 % is withdrawn at every corner
+  (doc/model.rst, design notes 23 and 29).
 - The sign-off check takes 60.0 minutes in a clean clone on 8 cores
   against the specification's aim of 30 (doc/cpu_time.rst).

@@ -14,8 +14,9 @@ corners; their figures are schematic unless a note names the extracted core.
 Notes 21 to 23 come from the mismatch record at ss_hot and the model, and
 notes 24 and 25 from the reset test and the run time of the calibration
 transient, note 26 from the development runs of the redesigned amplitude
-loop, note 27 from the operating points of review finding G6, and note 28
-from the common-mode loops of a section.
+loop, note 27 from the operating points of review finding G6, note 28
+from the common-mode loops of a section, and note 29 from the mismatch dies
+that fail to calibrate at tt, ss_cold and ff_cold.
 
 1 Tail fingers unlike the bias diode
 ====================================
@@ -644,3 +645,131 @@ outputs down, so it printed 2.2 to 2.7 mV. It now ends 20 ns before OSC_EN
 falls. The image tone run wrote image.dat over the AC image response that
 the passband plot reads. The tone runs now write files of their own.
 
+
+29 Mismatch dies that fail to calibrate at tt, ss_cold and ff_cold
+=================================================================
+
+The fixed mismatch set of the sign-off run is 10 samples at tt on the
+extracted core, all of which calibrate, and the 30-sample record is at
+ss_hot. Whole calibrations of other samples, on the core's schematic with
+its estimated wire loads (the system bench's calibration deck of a sample,
+signoff's seeds and corner lines, design of commit f0904ee), fail at the
+other corners too:
+
+========== ============================ ========== =====================
+sample     end of calibration           held code  centre at held code
+========== ============================ ========== =====================
+tt 20      CAL_ERR at 14.15 us          32         2.349 MHz
+tt 32      CAL_ERR at 14.16 us          32         2.330 MHz
+ss_cold 24 CAL_ERR at 14.15 us          32         2.155 MHz
+ff_cold 16 DONE at 35.62 us, no CAL_ERR 16         2.595 MHz (+30 %)
+ff_cold 20 CAL_ERR at 14.16 us          32         3.260 MHz
+ff_cold 24 CAL_ERR at 14.15 us          32         3.260 MHz
+ff_cold 28 CAL_ERR at 18.72 us          16         2.498 MHz
+========== ============================ ========== =====================
+
+On the extracted core the same seeds draw other dies, since the kit draws
+mismatch in netlist order: tt 20 and 32 and ff_cold 16, 20, 24 and 28 hold
+codes 21, 22, 6, 7, 8 and 8 there with centres of 1.970 to 2.057 MHz and no
+CAL_ERR. The mismatch record of whole calibrations (signoff/murtrack_mismatch.toml,
+``make mismatch``, 50 samples at tt and 30 at ff_cold on the schematic core)
+keeps these dies as rows.
+
+Two causes act. The first is the amplitude loop's. Block runs of the
+mean-square detector alone (ideal sines at VCM, nominal die, schematic) read
+VPK - VPKREF of -11.9 mV at zero envelope and 0 at 30 mV at tt code 20,
+-4.6 and 0 at about 38 mV at ss_hot code 56, and -7.8 and 0 at 23 mV at
+ff_cold code 6, with 0.2 to 0.7 mV per mV at the set-point. Over 24 seeds at
+ss_hot its reading at zero envelope spans -2.3 to -6.8 mV. The error
+amplifier's offset and the replica's DC offset, which the mean-square reader
+takes as envelope, come on top. So the loop's null can fall below what a
+stopped replica reads, or near the comparator's threshold. In tt 20 the
+replica's I output carries -10 mV of DC offset, the comparator gives three
+edges after KICK, the last at 2.98 us, and the watchdog ends the search at
+14.15 us. In ff_cold 16 the swing on I sags to 16 to 23 mV peak to peak
+with 2 to 4 mV of DC offset, and the comparator gives no edge from 4.72 us
+for 3.8 us and from 13.35 us for 4.4 us (waveforms of the runs above). The
+second cause is mt_cal's: those gaps are shorter than the 256-cycle
+watchdog, so a count runs across them, reads the replica slow, and the
+search keeps both bits and ends 30 % fast with no CAL_ERR.
+
+Fix of the counts: mt_cal compares each period of a count, from the second
+on, with the period before it, in whole CLK_REF cycles at the synchronised
+edges. A period off its predecessor by more than a quarter of it plus one
+cycle ends the search as the watchdog does: code held, DONE and CAL_ERR
+high, OSC_EN low. The first period of a count is only stored, since the
+replica may still settle from the code change before it: the logic bench's
+replica model runs its first periods after a change at the old code, and a
+first version that checked the count's first period against the one before
+the count failed 192 of the bench's checks. The logic bench adds five
+cases of a missed edge (in the first and second period of a count, mid-count,
+at the last edge of the neighbour's count, and at ff_cold's 7 to 8 cycles a
+period), each ending with CAL_ERR two cycles after the edge that ends the
+long period; the planted fault period_check_removed disables the check and
+fails 13 checks of the bench. A replica that misses every other edge
+steadily through a trial reads twice its period and is not caught. Over the
+14 calibrations of the clean-clone run of commit 62956a7 (extracted core,
+four corners, 1.32 V at ss_cold and 10 samples at tt), OSC_CLK sampled on
+the 32 MHz grid at eight phases shows no pair of successive periods that
+the check would reject (periods 10 to 21 cycles). With the check, ff_cold
+16 ends with CAL_ERR at 16.87 us, holding code 16 (2.595 MHz): the die still
+fails, but it says so (same deck and netlist, design of this note).
+
+The amplitude loop is not mended. Three attempts were run in development
+decks of the startup bench's circuit (schematic replica, DAC, detectors,
+error amplifier and comparator, nominal dies; not part of the design), and
+their plans were reviewed (below):
+
+1. A sampling detector that reads the replica's outputs through source
+   followers at the comparator's edges and stacks the I and Q samples,
+   driving the whole PI error amplifier, with the comparator behind
+   coupling capacitors stored at KICK. As a block, in its last form (the
+   VCM follower at the signal followers' V_GS), it reads 1.09 mV per mV of
+   envelope, linear from 0 to 50 mV, -0.9 mV at zero envelope, and a
+   5 mV offset on I and on Q moves its reading by 0.003 mV (tt, ideal
+   sines). In the loop its reading lags the envelope by about 0.4 us, while
+   after an up-step the envelope grows by e in about 0.7 us: with the error
+   amplifier's gain a half or a quarter of today's the loop oscillated and
+   stopped the replica, and with its mirrors an eighth of today's it held
+   30 mV but overshot by about 300 % after the step from 20 to 52 (tt).
+2. The sampled error driving only the integrator through a second input
+   pair, the mean-square detector keeping the proportional path: the DC
+   null is then the sampling detector's, and the loop settles smoothly, but
+   the overshoot is 39 % at tt, 30 % at ss_cold, 51 % at ss_hot and 45 % at
+   ff_cold, against 17.8, 8.6, 28.8 and 23.7 % for the built loop, most of
+   it at the down-steps from 48 to 20 and from 20 to 4.
+3. As 2 with the integrator's mirrors a third and no bleed on the second
+   pair: 37.6 % at tt and 53.8 % at ss_hot; with the reference raised to
+   about 38 mV at tt as well, 38.6 % at ss_hot (after the steps 60 to 63
+   and 63 to 48), while at ss_cold the envelope stayed 1.7 mV of sampled
+   error short of its set-point, VBB pinned by the summing stage (below),
+   and the transient stopped at 36 us on a time step too small. With a summing stage four times wider the replica starved at
+   ss_hot, its envelope at 5 to 12 mV with VBB held near VCM - 10 mV, and
+   that transient stopped on a time step too small as well.
+
+The plans of these attempts were read in turn by three reviewers with no
+part in them (design review, section 7, for the period check). Their
+findings on the loop, and what the attempts did with them:
+
+- Coupling capacitors stored at KICK in front of the mean-square detector
+  remove the replica's offset but move a stopped replica's reading at
+  ss_hot by 1.3 mV at most, against 3.3 to 4.6 mV of detector and error
+  amplifier offset: the detector itself had to change (attempt 1).
+- Moving KICK to 96 cycles lengthens the integrator's windup; KICK stays
+  at 32 cycles, since the replica's common mode is within 2 to 6 mV of
+  its settled value 1 us after OSC_EN (clean-clone run of commit 62956a7).
+- Sampling capacitors switched across the replica's outputs would load them
+  by about 16 % on I; the samples sit behind source followers. A leak on
+  the sampled node costs gain and makes it depend on the period; there is
+  none, and the sampled node is held at its reference until RUN.
+- A second rsil segment without bends gave half the wanted reference,
+  since rsil's length counts its bends; it has seven, as the first.
+- The error amplifier's summing stage saturates once the proportional
+  path's error passes 2.4 to 4 mV and then pins VBB (attempt 3's steady
+  error at ss_cold); the second pair's null, its bleed and the reference
+  followers spread by 3.0 mV sigma over 15 seeds, above the budget of a
+  fifth of the set-point; a sampled node that no edge refreshes drifts by
+  up to 100 mV in 20 us. None of these is mended.
+
+So the loop stays as built, and the dies above fail as recorded; the
+record and the pending list keep them.

@@ -384,6 +384,13 @@ open.
        (extracted core); the cmfb bench's current ratio had the wrong sign.
      - Common-mode capacitors to the load gates (design note 28).
      - cmfb and tone rows.
+   * - C2
+     - serious
+     - Mismatch dies at tt, ss_cold and ff_cold (schematic core) end with
+       CAL_ERR, one 30 % fast without it.
+     - Counts across a missed edge end with CAL_ERR (section 7); loop not
+       mended (design note 29).
+     - make mismatch rows, pending.
 
 
 5 Plan of the amplitude loop
@@ -552,3 +559,47 @@ below; none is yet covered by a run of the built loop.
      - minor
      - VBB held at VSS fights clamp_low, 28 to 37 uA for 1 us.
      - VBB held at the clamp's level.
+
+7 Review of the period check
+============================
+
+The period check of mt_cal (design note 29; datasheet, section 5.2) was
+read as part of a plan for the calibration by one reviewer with no part in
+it, given the facts of the built circuit, the failing dies and the
+architecture's budgets. Two further reviewers read later versions of that
+plan, whose amplitude-loop parts are not built (their findings are in
+design note 29). The plan of the check:
+
+  mt_cal compares each period of a count, from the second on, with the
+  period before it, in whole CLK_REF cycles at the synchronised edges; a
+  period off its predecessor by more than a quarter plus one cycle ends the
+  search as the watchdog does, with the code held, DONE and CAL_ERR high
+  and OSC_EN low. The first period of a count is only stored, since the
+  replica may still settle from the code change before it.
+
+The reviewers worked the check by hand against the periods of the search
+(7.6 to 40 cycles) and reported:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 40
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+   * - V1
+     - minor
+     - A replica that misses every other edge steadily through one trial
+       gives a reference of two periods and counts of two periods, so that
+       trial reads slow; in the most significant trial of a die whose code
+       is 20 the search ends near 31 or 32 with no CAL_ERR.
+     - Not fixed: an absolute bound on the period cannot tell this from the
+       search's own range of 7.6 to 40 cycles. Stated as a limit of the
+       check (datasheet, section 5.2).
+
+They found no failing case in the synchroniser's quantisation (at 7.6
+cycles a period, 8, 9 and 6 differ by 3 against a threshold of 3, which
+passes since the check needs more than the threshold), in the first period
+after the largest code step (a period ratio of about 1.16) or in the
+calibration time (37 to 44 us against 60 us).

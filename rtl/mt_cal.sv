@@ -50,10 +50,24 @@ module mt_cal #(
     logic [COUNT_BITS-1:0]  miss_last;
     logic [5:0]             trial_bit;
     logic                   above;
+    logic [TIMER_BITS-1:0]  interval;
 
     // edge after synchroniser
     logic                   osc_edge;
     assign osc_edge = osc_sync[1] & ~osc_last;
+
+    // From the second period of a count on, a period off its predecessor by
+    // more than a quarter, and a cycle for the synchroniser, is a missed or
+    // an extra OSC_CLK edge: a count taken across it would read a wrong
+    // frequency, so the search ends there. The first period of a count is
+    // only stored, since the replica may still be settling from the code
+    // change before it. timer holds a period less one cycle at each edge.
+    logic [TIMER_BITS:0]    tolerance;
+    logic                   irregular;
+    assign tolerance = {1'b0, interval >> 2} + 1'b1;
+    assign irregular = (edges != 3'd0)
+                    && (({1'b0, timer} > {1'b0, interval} + tolerance)
+                     || ({1'b0, timer} + tolerance < {1'b0, interval}));
 
     // count at the 8th edge
     logic [COUNT_BITS-1:0]  count_end;
@@ -112,6 +126,7 @@ module mt_cal #(
             miss_last  <= '0;
             trial_bit  <= 6'b100000;
             above      <= 1'b0;
+            interval   <= '0;
             CODE       <= 6'd32;
             OSC_EN     <= 1'b0;
             KICK       <= 1'b0;
@@ -178,9 +193,15 @@ module mt_cal #(
 
                 S_COUNT: begin
                     count <= count_end;
-                    if (osc_edge) begin
-                        timer <= '0;
-                        edges <= edges + 1'b1;
+                    if (osc_edge && irregular) begin
+                        OSC_EN  <= 1'b0;
+                        DONE    <= 1'b1;
+                        CAL_ERR <= 1'b1;
+                        state   <= S_DONE;
+                    end else if (osc_edge) begin
+                        timer    <= '0;
+                        interval <= timer;
+                        edges    <= edges + 1'b1;
                         // trial bit kept when the replica is slow; after the
                         // last trial its neighbour, then the result held
                         if (edges == COUNT_LAST) begin

@@ -60,3 +60,20 @@ def test_cal_err_inside_the_window_is_not_good():
     counts = mc_record.summary([(1, {"fc_mhz": 2.0, "cal_err": 1, "code": 56}),
                                 (2, {"fc_mhz": 2.0, "cal_err": 0, "code": 56})])
     assert (counts["good"], counts["inside"], counts["cal_err"]) == (1, 2, 1)
+
+
+def test_command_and_core_view_named(capsys):
+    mc_record.main([str(RUN), "ss_hot", "--command", "make mismatch", "--schematic-core"])
+    text = capsys.readouterr().out
+    assert "    make mismatch\n" in text
+    assert "the\ncore as its schematic with estimated wire loads" in text
+    mc_record.main([str(RUN), "ss_hot"])
+    text = capsys.readouterr().out
+    assert "    make mc MC_CORNER=ss_hot SAMPLES=4\n" in text
+    assert "the drawn\ncore extracted, as in the sign-off run" in text
+
+
+def test_missing_run_folder_exits_non_zero():
+    with pytest.raises(SystemExit) as ended:
+        mc_record.main([str(RUN / "none"), "ss_hot"])
+    assert ended.value.code == 1

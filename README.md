@@ -82,6 +82,10 @@ schematic cells; the netlist of each system run names mt_core as extracted.
 | Model code | | model | 22 | 28 | 57 | 7 |
 | Model dies of 1,000 within +-5 % (%) | at least 99 | model | 100 | 100 | 100 | 100 |
 
+The model's yield row passes on the model's own dies, but transistor
+samples fail to calibrate at every corner (below), which the model leaves
+out, so its 100 % is withdrawn at every corner.
+
 The swings are peak to peak, and with the tones on they are the 4 MHz
 product of the tones. The common-mode loops settle, with 64.7 degrees of
 phase margin at worst at the last unity crossing of their loop gain, because
@@ -115,25 +119,36 @@ flow's synthesised netlist and on its routed netlist no output is ever
 unknown (1,415 cycles). The OpenROAD flow places and routes mt_cal on a
 201.1 um square die with no detailed-route violation, and its worst slack
 over the slow and fast libraries with a 5 % derate is 24.863 ns for setup
-and 0.0894 ns for hold. The four planted faults of the filter (the replica's
+and 0.0894 ns for hold. The five planted faults of the filter (the replica's
 pairs uncrossed, the SAR keeping the bit when the replica is fast, the
-reset of the search register removed, section 2's capacitor with two digits
-swapped) are each caught by their row, the last one by model_centre, the
+reset of the search register removed, mt_cal's period check removed,
+section 2's capacitor with two digits swapped) are each caught by their row, the last one by model_centre, the
 model's calibrated centre of the nominal die on a short bench at tt. doc/datasheet.rst gathers these figures with the
 schematic and model views at every corner.
 
-Outside CI, the 30-sample record at ss_hot (doc/mc_ss_hot.rst, extracted
-core) has every centre inside 1.991 to 2.081 MHz, but 7 samples end with
-CAL_ERR: the replica stops after an up-step at codes 56 to 62, because the
-amplitude detector's gain is the size of the loop's offsets and of the
-replica's DC offset, so that the loop itself stops the replica (design note
-21). The model, whose failure mode is a replica amplitude below the
+Mismatch dies fail to calibrate at every corner. Outside CI, the 30-sample
+record at ss_hot (doc/mc_ss_hot.rst, extracted core) has every centre
+inside 1.991 to 2.081 MHz, but 7 samples end with CAL_ERR. Whole
+calibrations on the core's schematic (design note 29) fail at tt, ss_cold
+and ff_cold too: tt samples 20 and 32 end with CAL_ERR at code 32 (centres
+2.349 and 2.330 MHz), ss_cold sample 24 and ff_cold samples 20, 24 and 28
+with CAL_ERR (2.155 to 3.260 MHz), and ff_cold sample 16 held code 16
+30 % fast with no CAL_ERR. The record of whole calibrations
+(`make mismatch`, 50 samples at tt and 30 at ff_cold on the core's
+schematic) keeps such dies as rows. The cause
+is the amplitude loop: its detector's gain is the size of the loop's
+offsets and of the replica's DC offset, so the loop can stop the replica or
+let its swing sag below the comparator's threshold (design notes 21 and
+29). mt_cal now ends the search with CAL_ERR when a count runs across a
+missed comparator edge, so such a die no longer holds a wrong code without
+CAL_ERR (ff_cold sample 16 now does); the amplitude loop itself is not
+mended (three development attempts with their reviewed plans, design note
+29). The model, whose failure mode is a replica amplitude below the
 comparator's threshold with the trim at its top, finds none of these
-failures, since it leaves out those offsets (design note 23), so its yield
-at ss_hot is optimistic. Three crossed corners of doc/crossed_corners.rst
-miss the overshoot row. All three stand in the pending list. A redesigned
-amplitude loop is planned and reviewed (doc/design_review.rst, sections 5
-and 6) and under development (design note 26); it is not in the design.
+failures, since it leaves out those offsets (design note 23): its yield of
+100 % is withdrawn at every corner. Three crossed corners of
+doc/crossed_corners.rst miss the overshoot row. All of these stand in the
+pending list.
 
 ## Commands
 
@@ -150,6 +165,7 @@ pending list.
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
 | `make mc` | system bench over fixed mismatch seeds (10 at tt by default) and its record doc/mc_CORNER.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` wrote doc/mc_ss_hot.rst |
+| `make mismatch` | mismatch record of whole calibrations, signoff/murtrack_mismatch.toml: 50 samples at tt and 30 at ff_cold on the core's schematic, about 100 minutes on 8 cores, into doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst |
 | `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
 | `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
 | `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |
@@ -164,7 +180,8 @@ pending list.
 
 Crossed corners and the one-die check of the mismatch samples run outside CI
 from benches/review.toml with `signoff sim`; doc/crossed_corners.rst records
-them.
+them. The mismatch records of `make mc` and `make mismatch` run outside CI
+too, for their run time; their misses stand in the pending list.
 
 ## Tools
 

@@ -114,7 +114,7 @@ mc: all
 	mv $(BUILD)/mc_$(MC_CORNER).rst doc/mc_$(MC_CORNER).rst
 
 # make mismatch runs the mismatch record of whole calibrations,
-# signoff/murtrack_mismatch.toml (50 samples at tt, 30 at ff_cold, about 100
+# signoff/murtrack_mismatch.toml (50 samples at tt, 30 at ff_cold, about 140
 # minutes on 8 cores, outside CI), and writes doc/mismatch_tt.rst and
 # doc/mismatch_ff_cold.rst. Its rows stay in signoff/pending while a sample
 # misses, so a miss is printed and ends nothing.
@@ -133,7 +133,8 @@ mismatch: all $(SCHEMATIC_CORE)
 	    || echo "mismatch: signoff run exited non-zero; the records list each miss"
 	for corner in tt ff_cold; do \
 	    $(PYTHON) benches/mc_record.py $(BUILD)/signoff/murtrack_mismatch $$corner \
-	        --command "make mismatch" --schematic-core > $(BUILD)/mismatch_$$corner.rst || exit 1; \
+	        --name mismatch_$$corner --command "make mismatch" --schematic-core \
+	        > $(BUILD)/mismatch_$$corner.rst || exit 1; \
 	    mv $(BUILD)/mismatch_$$corner.rst doc/mismatch_$$corner.rst; \
 	done
 

@@ -155,7 +155,10 @@ The sign-off run also takes the system bench at ss_cold with the supply at
 1.32 V. Unless a figure names another run, it comes from the clean-clone
 sign-off run of commit 62956a7. In that run section 1 and the replica are
 the drawn core, extracted with its parasitic capacitance, and the other
-blocks are schematics with estimated wire loads.
+blocks are schematics with estimated wire loads. The clean-clone run of
+commit 310502e, which added mt_cal's period check, printed the same figures
+for every row of section 4 to the digits shown; the logic and flow figures
+of section 6.5 are its own.
 
 4 Results
 =========
@@ -248,7 +251,14 @@ ss_cold and ff_cold: tt samples 20 and 32 end with CAL_ERR at code 32
 (centres 2.349 and 2.330 MHz), ss_cold sample 24 with CAL_ERR at code 32
 (2.155 MHz), ff_cold samples 20, 24 and 28 with CAL_ERR (2.498 to
 3.260 MHz), and ff_cold sample 16 held code 16 at 2.595 MHz, 30 % fast,
-with no CAL_ERR (design note 29). The amplitude loop is the cause: its offsets and the
+with no CAL_ERR (design note 29, the design before the period check). In
+the record of commit 310502e, 22 of the 30 samples at ff_cold calibrate
+inside the window (doc/mismatch_ff_cold.rst): samples 16, 20, 24 and 28
+end with CAL_ERR, and samples 2, 9, 15 and 23 land at 1.862 to 1.897 MHz
+without CAL_ERR, which is the schematic's 1 to 3 % low landing of section
+4 on top of the die's spread. Of the 50 samples at tt the run reached 25
+before it was stopped (doc/mismatch_tt.rst): 23 calibrate inside, sample 20 ends with CAL_ERR and
+sample 12 lands at 1.883 MHz. The amplitude loop is the cause: its offsets and the
 replica's DC offset can stop the replica or let its swing sag below the
 comparator's threshold (design notes 21 and 29). With the period check of
 section 5.2 such a die ends with CAL_ERR instead of holding a wrong code.
@@ -388,18 +398,18 @@ VSS.
 
 mt_cal is written in SystemVerilog and goes through the kit's stock OpenROAD
 flow by flow/run.sh. The flow places it on a die of 201.1 by 201.1 um, set
-for a core utilisation of 35 %. The routed block holds 786 standard cells, not
+for a core utilisation of 35 %. The routed block holds 1,122 standard cells, not
 counting fillers, and its timing is checked at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5 % derate. The figures below come
-from the clean-clone sign-off run of commit 62956a7.
+from the clean-clone sign-off run of commit 310502e.
 
 ================================ ===========
 figure                           value
 ================================ ===========
-worst setup slack                24.863 ns
-worst hold slack                 0.0894 ns
+worst setup slack                24.565 ns
+worst hold slack                 0.091 ns 
 detailed-route violations        0
-logic bench checks               3318
+logic bench checks               3373
 logic bench failures             0
 unknown outputs, RTL             0
 unknown outputs, synthesised     0

@@ -38,6 +38,9 @@ of I_t, so one code sets all three and only the centre is measured.
 The figures below come from the `signoff run` of both configurations in a
 clean clone by `.ci/run`, on commit 62956a7 (60.0 minutes on 8 cores
 against the aim of 30, which stands in the pending list; doc/cpu_time.rst).
+The clean-clone run of commit 310502e, which added mt_cal's period check,
+printed the same figures for every row of the table below to the digits
+shown; the logic and flow figures further down are its own.
 In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
@@ -112,14 +115,15 @@ match; doc/mt_core.png shows it. The amplitude-loop overshoot misses its
 limit at ss_hot and ff_cold and stands in the pending list with its best
 figures.
 
-The self-checking Icarus bench of mt_cal makes 3,318 checks with no failure.
+The self-checking Icarus bench of mt_cal makes 3,373 checks with no failure
+(clean-clone run of commit 310502e, like the logic and flow figures below).
 The reset test releases EN with known inputs and a running replica model and
 reads every output at every clock cycle until DONE; on the RTL, on the
 flow's synthesised netlist and on its routed netlist no output is ever
 unknown (1,415 cycles). The OpenROAD flow places and routes mt_cal on a
 201.1 um square die with no detailed-route violation, and its worst slack
-over the slow and fast libraries with a 5 % derate is 24.863 ns for setup
-and 0.0894 ns for hold. The five planted faults of the filter (the replica's
+over the slow and fast libraries with a 5 % derate is 24.565 ns for setup
+and 0.091 ns for hold. The five planted faults of the filter (the replica's
 pairs uncrossed, the SAR keeping the bit when the replica is fast, the
 reset of the search register removed, mt_cal's period check removed,
 section 2's capacitor with two digits swapped) are each caught by their row, the last one by model_centre, the
@@ -133,9 +137,16 @@ calibrations on the core's schematic (design note 29) fail at tt, ss_cold
 and ff_cold too: tt samples 20 and 32 end with CAL_ERR at code 32 (centres
 2.349 and 2.330 MHz), ss_cold sample 24 and ff_cold samples 20, 24 and 28
 with CAL_ERR (2.155 to 3.260 MHz), and ff_cold sample 16 held code 16
-30 % fast with no CAL_ERR. The record of whole calibrations
-(`make mismatch`, 50 samples at tt and 30 at ff_cold on the core's
-schematic) keeps such dies as rows. The cause
+30 % fast with no CAL_ERR (development runs of the design before the period
+check). The record of whole calibrations (`make mismatch`, 50 samples at tt
+and 30 at ff_cold on the core's schematic, commit 310502e) keeps such dies
+as rows: at ff_cold (doc/mismatch_ff_cold.rst, all 30 samples) 22 calibrate
+inside the window, samples 16, 20, 24 and 28 end with CAL_ERR, 16 now among
+them, and 4 land 5.1 to 6.9 % low without CAL_ERR; at tt
+(doc/mismatch_tt.rst, the first 25 of the 50 samples; the run was stopped
+there to leave the machine to the clean-clone check) 23 calibrate inside, sample 20 ends with CAL_ERR and sample 12 lands
+5.9 % low. The low ones are the schematic's: the filter lands 1 to 3 % low
+on it, since TARGET absorbs the drawn replica's ratio to the filter. The cause
 is the amplitude loop: its detector's gain is the size of the loop's
 offsets and of the replica's DC offset, so the loop can stop the replica or
 let its swing sag below the comparator's threshold (design notes 21 and
@@ -165,7 +176,7 @@ pending list.
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
 | `make mc` | system bench over fixed mismatch seeds (10 at tt by default) and its record doc/mc_CORNER.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` wrote doc/mc_ss_hot.rst |
-| `make mismatch` | mismatch record of whole calibrations, signoff/murtrack_mismatch.toml: 50 samples at tt and 30 at ff_cold on the core's schematic, about 100 minutes on 8 cores, into doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst |
+| `make mismatch` | mismatch record of whole calibrations, signoff/murtrack_mismatch.toml: 50 samples at tt and 30 at ff_cold on the core's schematic, about 140 minutes on 8 cores, into doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst |
 | `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
 | `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
 | `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |

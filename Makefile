@@ -114,7 +114,7 @@ mc: all
 	mv $(BUILD)/mc_$(MC_CORNER).rst doc/mc_$(MC_CORNER).rst
 
 # make mismatch runs the mismatch record of whole calibrations,
-# signoff/murtrack_mismatch.toml (50 samples at tt, 30 at ff_cold, about 140
+# signoff/murtrack_mismatch.toml (50 samples at tt, 30 at ff_cold, about 45
 # minutes on 8 cores, outside CI), and writes doc/mismatch_tt.rst and
 # doc/mismatch_ff_cold.rst. Its rows stay in signoff/pending while a sample
 # misses, so a miss is printed and ends nothing.

@@ -33,7 +33,9 @@ period check and a planted fault on it, and took 107.5 minutes: it shared
 the machine with the development runs of the mismatch record (eight
 calibration transients for its first 18 minutes, four after that), so its
 minutes say nothing of the check's own time, and its CPU time of 475
-minutes is that of its own processes, slowed by the sharing.
+minutes is that of its own processes, slowed by the sharing. 7877c10
+changed records and the record script but no circuit, bench or row, and
+took 66.3 minutes with nothing else running; only its wall time was kept.
 
 ========= ======= ======= ====== ====== =========================================
 commit    minutes CPU-min rows s faults s change
@@ -55,6 +57,7 @@ commit    minutes CPU-min rows s faults s change
 310502e   107.5   475     5,930  453    period check of mt_cal and its planted
                                         fault; beside 4 to 8 other
                                         calibration transients
+7877c10   66.3    \-      \-     \-     mismatch records; wall time only
 ========= ======= ======= ====== ====== =========================================
 
 None of the changes drops a corner, sample, row or fault. The figures were

@@ -246,26 +246,24 @@ same waveforms.
 Mismatch dies fail to calibrate at every corner. At ss_hot 7 of 30
 transistor samples end with CAL_ERR (doc/mc_ss_hot.rst, extracted core).
 Whole calibrations on the core's schematic with its estimated wire loads
-(``make mismatch``, 50 samples at tt and 30 at ff_cold) fail at tt,
-ss_cold and ff_cold: tt samples 20 and 32 end with CAL_ERR at code 32
-(centres 2.349 and 2.330 MHz), ss_cold sample 24 with CAL_ERR at code 32
-(2.155 MHz), ff_cold samples 20, 24 and 28 with CAL_ERR (2.498 to
-3.260 MHz), and ff_cold sample 16 held code 16 at 2.595 MHz, 30 % fast,
-with no CAL_ERR (design note 29, the design before the period check). In
-the record of commit 310502e, 22 of the 30 samples at ff_cold calibrate
-inside the window (doc/mismatch_ff_cold.rst): samples 16, 20, 24 and 28
-end with CAL_ERR, and samples 2, 9, 15 and 23 land at 1.862 to 1.897 MHz
-without CAL_ERR, which is the schematic's 1 to 3 % low landing of section
-4 on top of the die's spread. Of the 50 samples at tt the run reached 25
-before it was stopped (doc/mismatch_tt.rst): 23 calibrate inside, sample 20 ends with CAL_ERR and
-sample 12 lands at 1.883 MHz. The amplitude loop is the cause: its offsets and the
-replica's DC offset can stop the replica or let its swing sag below the
-comparator's threshold (design notes 21 and 29). With the period check of
-section 5.2 such a die ends with CAL_ERR instead of holding a wrong code.
-The model's 1,000 dies at each corner all lie within 2.0 MHz +-5 %, between
--4.0 and +4.5 % at ff_cold, where the DAC step is coarsest, but the model
-leaves out the loop's offsets, so its yield of 100 % is withdrawn at every
-corner (section 9).
+(``make mismatch``, circuits of commit 310502e) fail at tt and ff_cold. At
+tt 45 of 50 samples calibrate inside 2.0 MHz +-5 % (doc/mismatch_tt.rst):
+samples 20 and 32 end with CAL_ERR at code 32 (2.349 and 2.330 MHz), and
+samples 12, 35 and 42 land at 1.883 to 1.898 MHz without CAL_ERR. At
+ff_cold 22 of 30 calibrate inside (doc/mismatch_ff_cold.rst): samples 16,
+20, 24 and 28 end with CAL_ERR (2.498 to 3.260 MHz), and samples 2, 9, 15
+and 23 land at 1.862 to 1.897 MHz without CAL_ERR. The low centres add the
+schematic's 1 to 3 % low landing (above) to the die's spread. Development
+runs of the design before the period check (design note 29) end ss_cold
+sample 24 with CAL_ERR at code 32 (2.155 MHz) and held ff_cold sample 16 at
+code 16, 2.595 MHz, 30 % fast, with no CAL_ERR. The amplitude loop is the
+cause: its offsets and the replica's DC offset can stop the replica or let
+its swing sag below the comparator's threshold (design notes 21 and 29).
+With the period check of section 5.2 such a die ends with CAL_ERR instead
+of holding a wrong code. The model's 1,000 dies at each corner all lie
+within 2.0 MHz +-5 %, between -4.0 and +4.5 % at ff_cold, where the DAC
+step is coarsest, but the model leaves out the loop's offsets, so its yield
+of 100 % is withdrawn at every corner (section 9).
 
 5 Calibration
 =============
@@ -472,10 +470,13 @@ The items below stand open in signoff/pending:
   ss_hot. 7 of 30 mismatch samples at ss_hot end with CAL_ERR, all with
   the centre inside 2.0 MHz +-5 % (doc/mc_ss_hot.rst, extracted core, the
   design before design note 28, not run again since). On the core's
-  schematic, tt samples 20 and 32, ss_cold sample 24 and ff_cold samples
-  20, 24 and 28 end with CAL_ERR, and ff_cold sample 16 held a code 30 %
-  fast with no CAL_ERR before the period check and now ends with CAL_ERR
-  (design note 29; rows of ``make mismatch``). The cause is the amplitude loop's weak detector: its offsets and the
+  schematic, 5 of 50 samples at tt and 8 of 30 at ff_cold miss (records of
+  ``make mismatch``): tt samples 20 and 32 and ff_cold samples 16, 20, 24
+  and 28 end with CAL_ERR, and the others land 5.1 to 6.9 % low, the
+  schematic's low landing on top of the die's spread. ss_cold sample 24
+  ended with CAL_ERR in a development run, and ff_cold sample 16 held a
+  code 30 % fast with no CAL_ERR before the period check (design note 29).
+  The cause is the amplitude loop's weak detector: its offsets and the
   replica's DC offset put the loop's null below what a stopped replica
   reads or near the comparator's threshold. Three redesigns of the loop
   were tried in development runs and their plans reviewed (design note
@@ -486,5 +487,6 @@ The items below stand open in signoff/pending:
   replica's DC offset, so it finds no failing die where the transistor
   samples above fail, and its yield of 100 % is withdrawn at every corner
   (doc/model.rst, design notes 23 and 29).
-- The sign-off check takes 60.0 minutes in a clean clone on 8 cores
-  against the specification's aim of 30 (doc/cpu_time.rst).
+- The sign-off check takes 66.3 minutes in a clean clone on 8 cores
+  (commit 7877c10) against the specification's aim of 30
+  (doc/cpu_time.rst).

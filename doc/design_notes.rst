@@ -676,11 +676,11 @@ CAL_ERR. The mismatch record of whole calibrations
 at ff_cold on the schematic core) keeps these dies as rows. Its run on the
 design of this note, with the period check below, gives at ff_cold 22 of 30
 samples inside the window, CAL_ERR in samples 16, 20, 24 and 28, and four
-samples 5.1 to 6.9 % low without CAL_ERR (doc/mismatch_ff_cold.rst); at tt,
-stopped after 25 of its 50 samples, 23 inside, CAL_ERR in sample 20 and
-sample 12 5.9 % low (doc/mismatch_tt.rst). The low centres add the
-schematic's own 1 to 3 % low landing (datasheet, section 4) to the die's
-spread.
+samples 5.1 to 6.9 % low without CAL_ERR (doc/mismatch_ff_cold.rst); at tt
+45 of 50 samples inside, CAL_ERR in samples 20 and 32 at code 32, and
+samples 12, 35 and 42 5.1 to 5.9 % low (doc/mismatch_tt.rst). The low
+centres add the schematic's own 1 to 3 % low landing (datasheet, section 4)
+to the die's spread.
 
 Two causes act. The first is the amplitude loop's. Block runs of the
 mean-square detector alone (ideal sines at VCM, nominal die, schematic) read

@@ -192,10 +192,10 @@ against the transistors, and stands in the pending list as the project item
 model_loop_dynamics.
 
 The same holds at the other corners. Whole calibrations on the core's
-schematic (design note 29; doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst)
-end with CAL_ERR in tt samples 20 and 32, ss_cold sample 24 and ff_cold
-samples 16, 20, 24 and 28, by the same loop's offsets; the model's dies at tt, ss_cold and ff_cold have none of
-these failures. Its yield of 100 % is therefore withdrawn at every corner.
+schematic (doc/mismatch_tt.rst, doc/mismatch_ff_cold.rst and design note
+29) end with CAL_ERR in tt samples 20 and 32 of 50, ff_cold samples 16, 20,
+24 and 28 of 30 and ss_cold sample 24, by the same loop's offsets; the
+model's dies at tt, ss_cold and ff_cold have none of these failures. Its yield of 100 % is therefore withdrawn at every corner.
 Its miss test is not brought to those runs: the amplitude loop, which they
 show failing, is not mended, so there is no repaired design for the miss
 test to follow.

@@ -132,34 +132,31 @@ schematic and model views at every corner.
 
 Mismatch dies fail to calibrate at every corner. Outside CI, the 30-sample
 record at ss_hot (doc/mc_ss_hot.rst, extracted core) has every centre
-inside 1.991 to 2.081 MHz, but 7 samples end with CAL_ERR. Whole
-calibrations on the core's schematic (design note 29) fail at tt, ss_cold
-and ff_cold too: tt samples 20 and 32 end with CAL_ERR at code 32 (centres
-2.349 and 2.330 MHz), ss_cold sample 24 and ff_cold samples 20, 24 and 28
-with CAL_ERR (2.155 to 3.260 MHz), and ff_cold sample 16 held code 16
-30 % fast with no CAL_ERR (development runs of the design before the period
-check). The record of whole calibrations (`make mismatch`, 50 samples at tt
-and 30 at ff_cold on the core's schematic, commit 310502e) keeps such dies
-as rows: at ff_cold (doc/mismatch_ff_cold.rst, all 30 samples) 22 calibrate
-inside the window, samples 16, 20, 24 and 28 end with CAL_ERR, 16 now among
-them, and 4 land 5.1 to 6.9 % low without CAL_ERR; at tt
-(doc/mismatch_tt.rst, the first 25 of the 50 samples; the run was stopped
-there to leave the machine to the clean-clone check) 23 calibrate inside, sample 20 ends with CAL_ERR and sample 12 lands
-5.9 % low. The low ones are the schematic's: the filter lands 1 to 3 % low
-on it, since TARGET absorbs the drawn replica's ratio to the filter. The cause
-is the amplitude loop: its detector's gain is the size of the loop's
-offsets and of the replica's DC offset, so the loop can stop the replica or
-let its swing sag below the comparator's threshold (design notes 21 and
-29). mt_cal now ends the search with CAL_ERR when a count runs across a
-missed comparator edge, so such a die no longer holds a wrong code without
-CAL_ERR (ff_cold sample 16 now does); the amplitude loop itself is not
-mended (three development attempts with their reviewed plans, design note
-29). The model, whose failure mode is a replica amplitude below the
-comparator's threshold with the trim at its top, finds none of these
-failures, since it leaves out those offsets (design note 23): its yield of
-100 % is withdrawn at every corner. Three crossed corners of
-doc/crossed_corners.rst miss the overshoot row. All of these stand in the
-pending list.
+inside 1.991 to 2.081 MHz, but 7 samples end with CAL_ERR. The record of
+whole calibrations on the core's schematic (`make mismatch`, circuits of
+commit 310502e) fails at tt and ff_cold too. At tt (doc/mismatch_tt.rst)
+45 of 50 samples calibrate inside the window, samples 20 and 32 end with
+CAL_ERR at code 32 (2.349 and 2.330 MHz), and samples 12, 35 and 42 land
+5.1 to 5.9 % low without CAL_ERR. At ff_cold (doc/mismatch_ff_cold.rst)
+22 of 30 calibrate inside, samples 16, 20, 24 and 28 end with CAL_ERR
+(2.498 to 3.260 MHz), and samples 2, 9, 15 and 23 land 5.1 to 6.9 % low.
+The low centres add the schematic's own 1 to 3 % low landing (TARGET
+absorbs the drawn replica's ratio to the filter) to the die's spread.
+Development runs of the design before mt_cal's period check (design note
+29) end ss_cold sample 24 with CAL_ERR at code 32 (2.155 MHz) and held
+ff_cold sample 16 at code 16, 30 % fast, with no CAL_ERR. The cause is the amplitude loop:
+its detector's gain is the size of the loop's offsets and of the replica's
+DC offset, so the loop can stop the replica or let its swing sag below the
+comparator's threshold (design notes 21 and 29). mt_cal now ends the
+search with CAL_ERR when a count runs across a missed comparator edge, so
+such a die no longer holds a wrong code without CAL_ERR; the amplitude
+loop itself is not mended (three development attempts with their reviewed
+plans, design note 29). The model, whose failure mode is a replica
+amplitude below the comparator's threshold with the trim at its top, finds
+none of these failures, since it leaves out those offsets (design note
+23): its yield of 100 % is withdrawn at every corner. Three crossed
+corners of doc/crossed_corners.rst miss the overshoot row. All of these
+stand in the pending list.
 
 ## Commands
 
@@ -176,7 +173,7 @@ pending list.
 | `make typ` | system bench at tt |
 | `make corners` | system, startup and cmfb benches at every locked corner |
 | `make mc` | system bench over fixed mismatch seeds (10 at tt by default) and its record doc/mc_CORNER.rst; `make mc MC_CORNER=ss_hot SAMPLES=30` wrote doc/mc_ss_hot.rst |
-| `make mismatch` | mismatch record of whole calibrations, signoff/murtrack_mismatch.toml: 50 samples at tt and 30 at ff_cold on the core's schematic, about 140 minutes on 8 cores, into doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst |
+| `make mismatch` | mismatch record of whole calibrations, signoff/murtrack_mismatch.toml: 50 samples at tt and 30 at ff_cold on the core's schematic, about 45 minutes on 8 cores, into doc/mismatch_tt.rst and doc/mismatch_ff_cold.rst |
 | `make layout` | draws mt_core with layout/mt_core.tcl in Magic |
 | `make extract` | Magic's extraction of mt_core and the reduced netlist that the runs simulate |
 | `make core` | draws the core and runs `signoff run signoff/mt_core.toml` (DRC, LVS, core bench, layout fault) |

@@ -387,9 +387,14 @@ CAL_ERR with a least tail margin of 30.3 mV.
 
 EN powers the whole filter. While EN is low every tail is off and mt_cal is
 in reset, so a new calibration needs EN to fall and rise again, and the
-filter is off in between. After DONE the replica, detector, error amplifier
-and comparator stay powered down, and the replica's outputs are clamped to
-VSS.
+filter is off in between. The code found after EN rises is held, and does
+not follow temperature or supply. A large enough temperature change after
+calibration takes the centre outside 2.0 MHz +-5 %, so EN must fall and
+rise again to recalibrate after a temperature change. At the slow process,
+1.08 V and an IREF of 9 uA the search holds code 28 at -20 C and code 57 at
+85 C (section 4, extracted core, clean-clone run of commit 62956a7). After
+DONE the replica, detector, error amplifier and comparator stay powered
+down, and the replica's outputs are clamped to VSS.
 
 6.5 Calibration logic
 ---------------------

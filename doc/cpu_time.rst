@@ -32,10 +32,17 @@ took 22.0 to 26.8 minutes against 13.3 to 16.8. 310502e added mt_cal's
 period check and a planted fault on it, and took 107.5 minutes: it shared
 the machine with the development runs of the mismatch record (eight
 calibration transients for its first 18 minutes, four after that), so its
-minutes say nothing of the check's own time, and its CPU time of 475
-minutes is that of its own processes, slowed by the sharing. 7877c10
-changed records and the record script but no circuit, bench or row, and
-took 66.3 minutes with nothing else running; only its wall time was kept.
+minutes say nothing of the check's own time, and its CPU time of 475 minutes
+is that of its own processes, slowed by the sharing. 7877c10 changed records
+and the record script but no circuit, bench or row, and took 66.3 minutes
+with nothing else running; only its wall time was kept. 5e65e9f ran the
+benches, settings and rows of 310502e with nothing else running and took
+33.2 minutes, 210 CPU-minutes: each run of a minute or more took 40 to 60 %
+of its minutes in the run of 62956a7. The analog circuits, solver settings,
+corners and samples are the same, and the benches changed only in what they
+read and keep (2535a26) and by mt_cal's period check (310502e), so most of
+the difference is the machine's speed. It meets the project's 45 minutes and
+misses the aim of 30.
 
 ========= ======= ======= ====== ====== =========================================
 commit    minutes CPU-min rows s faults s change
@@ -58,6 +65,8 @@ commit    minutes CPU-min rows s faults s change
                                         fault; beside 4 to 8 other
                                         calibration transients
 7877c10   66.3    \-      \-     \-     mismatch records; wall time only
+5e65e9f   33.2    210     1,760  208    the whole mismatch record at tt and
+                                        datasheet text; nothing else running
 ========= ======= ======= ====== ====== =========================================
 
 None of the changes drops a corner, sample, row or fault. The figures were
@@ -101,41 +110,41 @@ schedule, processor sharing on 8 cores with the minutes of each run of
 5d0cead, ends the rows no sooner with 9, 10, 12 or 16 jobs at a time than
 with signoff's 8.
 
-================================ ========== ========== ========== ========== ========== ==========
-run                              5d0cead    31f2ac9    33f3b18    22b05bc    62956a7    310502e
-================================ ========== ========== ========== ========== ========== ==========
-system tt                        11.9       11.9       12.4       14.1       22.0       42.4
-system ss_cold                   12.1       15.8       14.7       16.8       26.8       50.6
-system ss_hot                    11.4       11.8       12.2       13.3       22.8       45.0
-system ff_cold                   11.9       14.1       12.9       14.7       23.7       45.7
-system ss_cold at 1.32 V         11.3       17.2       15.6       21.2       19.8       32.6
-system sample 1                  9.9        12.1       12.7       13.3       15.4       32.7
-system sample 2                  9.4        10.3       10.6       11.0       16.8       32.8
-system sample 3                  9.5        10.2       10.7       10.9       16.5       34.4
-system sample 4                  9.8        10.9       11.1       11.4       15.5       31.7
-system sample 5                  9.3        11.9       11.3       14.3       14.4       24.3
-system sample 6                  9.7        11.0       10.8       15.0       18.4       28.9
-system sample 7                  9.0        11.3       10.6       14.3       13.5       23.3
-system sample 8                  9.1        10.7       10.3       13.6       14.2       23.2
-system sample 9                  9.6        10.8       10.2       14.2       13.8       23.7
-system sample 10                 9.6        12.1       11.9       15.8       13.6       23.5
-startup tt                       4.5        4.2        4.6        5.7        6.1        10.1
-startup ss_cold                  4.1        3.8        3.8        5.0        5.8        9.7
-startup ss_hot                   3.4        3.5        3.7        4.3        4.5        9.1
-startup ff_cold                  6.2        6.9        6.4        8.4        8.3        17.2
-cmfb tt                          0.1        0.1        0.1        0.1        0.3        0.4
-cmfb ss_cold                     0.1        0.1        0.1        0.1        0.4        0.6
-cmfb ss_hot                      0.1        0.1        0.1        0.1        0.2        0.4
-cmfb ff_cold                     0.0        0.1        0.1        0.1        0.3        0.5
-model tt                         15.0       18.3       16.8       22.7       21.2       35.6
-model ss_cold                    16.3       20.8       19.0       26.5       22.3       36.6
-model ss_hot                     14.4       18.1       16.9       22.7       20.8       33.9
-model ff_cold                    15.7       20.1       18.0       24.2       22.1       36.9
-model_dies tt                    6.4        7.7        \-         \-         \-         \-
-model_centre tt                  \-         \-         3.2        3.9        3.9        7.8
-logic tt                         0.2        0.2        0.2        0.3        0.3        0.6
-flow (two cores)                 6.3        7.1        6.3        8.1        9.1        15.7
-================================ ========== ========== ========== ========== ========== ==========
+================================ ========== ========== ========== ========== ========== ========== ==========
+run                              5d0cead    31f2ac9    33f3b18    22b05bc    62956a7    310502e    5e65e9f
+================================ ========== ========== ========== ========== ========== ========== ==========
+system tt                        11.9       11.9       12.4       14.1       22.0       42.4       10.7
+system ss_cold                   12.1       15.8       14.7       16.8       26.8       50.6       13.5
+system ss_hot                    11.4       11.8       12.2       13.3       22.8       45.0       10.9
+system ff_cold                   11.9       14.1       12.9       14.7       23.7       45.7       11.7
+system ss_cold at 1.32 V         11.3       17.2       15.6       21.2       19.8       32.6       11.5
+system sample 1                  9.9        12.1       12.7       13.3       15.4       32.7       7.3
+system sample 2                  9.4        10.3       10.6       11.0       16.8       32.8       6.7
+system sample 3                  9.5        10.2       10.7       10.9       16.5       34.4       7.0
+system sample 4                  9.8        10.9       11.1       11.4       15.5       31.7       6.9
+system sample 5                  9.3        11.9       11.3       14.3       14.4       24.3       8.0
+system sample 6                  9.7        11.0       10.8       15.0       18.4       28.9       9.6
+system sample 7                  9.0        11.3       10.6       14.3       13.5       23.3       7.8
+system sample 8                  9.1        10.7       10.3       13.6       14.2       23.2       7.9
+system sample 9                  9.6        10.8       10.2       14.2       13.8       23.7       7.0
+system sample 10                 9.6        12.1       11.9       15.8       13.6       23.5       7.3
+startup tt                       4.5        4.2        4.6        5.7        6.1        10.1       3.4
+startup ss_cold                  4.1        3.8        3.8        5.0        5.8        9.7        3.0
+startup ss_hot                   3.4        3.5        3.7        4.3        4.5        9.1        2.6
+startup ff_cold                  6.2        6.9        6.4        8.4        8.3        17.2       4.3
+cmfb tt                          0.1        0.1        0.1        0.1        0.3        0.4        0.2
+cmfb ss_cold                     0.1        0.1        0.1        0.1        0.4        0.6        0.2
+cmfb ss_hot                      0.1        0.1        0.1        0.1        0.2        0.4        0.1
+cmfb ff_cold                     0.0        0.1        0.1        0.1        0.3        0.5        0.1
+model tt                         15.0       18.3       16.8       22.7       21.2       35.6       11.6
+model ss_cold                    16.3       20.8       19.0       26.5       22.3       36.6       12.2
+model ss_hot                     14.4       18.1       16.9       22.7       20.8       33.9       11.9
+model ff_cold                    15.7       20.1       18.0       24.2       22.1       36.9       12.7
+model_dies tt                    6.4        7.7        \-         \-         \-         \-         \-
+model_centre tt                  \-         \-         3.2        3.9        3.9        7.8        2.1
+logic tt                         0.2        0.2        0.2        0.3        0.3        0.6        0.2
+flow (two cores)                 6.3        7.1        6.3        8.1        9.1        15.7       4.0
+================================ ========== ========== ========== ========== ========== ========== ==========
 
 3 Calibration transient
 =======================

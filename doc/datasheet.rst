@@ -492,6 +492,7 @@ The items below stand open in signoff/pending:
   replica's DC offset, so it finds no failing die where the transistor
   samples above fail, and its yield of 100 % is withdrawn at every corner
   (doc/model.rst, design notes 23 and 29).
-- The sign-off check takes 66.3 minutes in a clean clone on 8 cores
-  (commit 7877c10) against the specification's aim of 30
-  (doc/cpu_time.rst).
+- The sign-off check took 33.2 minutes in a clean clone on 8 cores
+  (commit 5e65e9f) against the specification's aim of 30, and 66.3
+  minutes for the same benches on another machine (commit 7877c10,
+  doc/cpu_time.rst).

@@ -38,10 +38,11 @@ of I_t, so one code sets all three and only the centre is measured.
 The figures below come from the `signoff run` of both configurations in a
 clean clone by `.ci/run`, on commit 62956a7 (60.0 minutes on 8 cores
 against the aim of 30, which stands in the pending list; doc/cpu_time.rst).
-The clean-clone run of commit 310502e, which added mt_cal's period check,
-printed the same figures for every row of the table below to the digits
-shown; the logic and flow figures further down are its own.
-In the system bench, section 1
+The clean-clone runs of commit 310502e, which added mt_cal's period check,
+and of commit 5e65e9f (33.2 minutes on another machine) printed the same
+figures for every row of the table below to the digits shown; the logic
+and flow figures further down are those of 310502e, and 5e65e9f printed the
+same checks and slacks. In the system bench, section 1
 and the replica are the drawn core mt_core, extracted by Magic with its
 parasitic capacitance (fingers merged and couplings under 1 fF grounded, see
 layout/reduce_core.py). Section 2, the DAC, detector, error amplifier and
